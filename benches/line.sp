@@ -1,0 +1,19 @@
+Thrim line regulation at 10 mA, VIN 1.8 V against 3.3 V
+.include spice/thrim.spice
+.include benches/rig.spice
+
+vin vin 0 dc 3.3
+xrig vin vout gate gate rig
+rload vout 0 {1.2/10m}
+
+.control
+save v(vout)
+op
+let vout_3v3 = v(vout)
+alter vin dc = 1.8
+op
+let vout_1v8 = v(vout)
+let deviation_pct = 100 * abs(vout_1v8 - op1.vout_3v3) / op1.vout_3v3
+print op1.vout_3v3 vout_1v8 deviation_pct
+.endc
+.end

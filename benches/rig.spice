@@ -1,0 +1,25 @@
+* Bench rig: the regulator with its reference, enable, trim and output capacitor
+* Decks name it xrig and its nets vin, vout and gate; a deck that does not open the loop ties GATE_EA to gate.
+.subckt rig VIN VOUT GATE_EA GATE
+xdut VIN 0 VOUT vref en trim4 trim3 trim2 trim1 trim0 GATE_EA GATE thrim_blocks
+
+* Bandgap through 10 kohm, EN tied to VIN, TRIM low through the driver's 1 kohm
+vbandgap bandgap 0 {vref}
+rbandgap bandgap vref 10k
+ren VIN en 1k
+rtrim4 trim4 0 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* Core decoupling, 1 nF of cap_cmim
+xcout VOUT 0 cap_cmim w=800u l=833.3u
+.ends rig
+
+* Operating-point hints for the bistable nodes (bias, ready latch, soft-start), so Newton finds the running state
+.nodeset v(xrig.xdut.xcore.xbias.pb)={vdd-0.8} v(xrig.xdut.xcore.xbias.st)=0.05 v(xrig.xdut.xcore.xbias.rne)={vdd-1.3}
++ v(xrig.xdut.xcore.xbias.rdb)=0 v(xrig.xdut.xcore.xbias.run)={min(vdd,3)} v(xrig.xdut.xcore.xbias.hold)=0
++ v(xrig.xdut.xcore.ss)={min(vdd,3)} v(xrig.xdut.pub)={vdd} v(xrig.xdut.fb)=0.6 v(vout)=1.2
++ v(gate)={vdd-0.7} v(xrig.xdut.xcore.xea.fa)=0.25 v(xrig.xdut.xcore.xea.fbo)=0.25
++ v(xrig.xdut.xcore.xea.tail)=1.25

@@ -1,0 +1,60 @@
+* thrim_bias: beta multiplier, start-up, enable, ready detector, soft-start and pull-up drive
+.subckt thrim_bias VIN VSS VREF RAIL ENA ENB ISTAT SS PUB
+
+* Beta multiplier, 1 uA a branch at tt; K = 8, weak inversion, so I = n Vt ln(K) / R
+xmp1 pb pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp2 nb pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn1 nb nb VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn2 pb nb ns VSS sg13_hv_nmos w=32u l=2u ng=8 as=6.8p ad=6.8p ps=48.8u pd=48.8u
+xrb ns VSS VSS rppd w=0.5u l=210u
+
+* Start-up: st stays high until the bias runs, then mn3 pulls it low; the long pull-up costs 0.2 uA
+xmsu1 st RAIL RAIL VSS sg13_hv_nmos w=0.15u l=100u ng=1 as=0.05p ad=0.05p ps=1.0u pd=1.0u
+xmsu2 pb st su VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsu3 su ENA VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn3 st nb VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Disable
+xmoff nb ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Static current for the amplifier's bias diode, 1 uA
+xmstat ISTAT pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* RAIL-referenced mirror, 0.25 uA, for the ready comparator load and the soft-start
+xmnr prb nb VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmprd prb prb RAIL VIN sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Ready: replica tail and input device (10 mA current density), then a replica tree switch
+xmrt rna pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrp rnd VREF rna rna sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrsw rnd RAIL rne VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrs1 rne nb VSS VSS sg13_hv_nmos w=1.2u l=2u ng=1 as=0.41p ad=0.41p ps=2.88u pd=2.88u
+* Hysteresis: 0.2 uA more sink until ready
+xmrs2 rne nb rnh VSS sg13_hv_nmos w=0.8u l=2u ng=1 as=0.27p ad=0.27p ps=2.48u pd=2.48u
+xmrs3 rnh rdb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Ready threshold is one NMOS Vth on rne, near the VREF level
+xmdi rdb rne VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdl rdb prb RAIL VIN sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcrdb rdb VSS cap_cmim w=7u l=7u
+
+* run = ENA and ready, hold its complement, on RAIL
+xmh1 rh1 rdb RAIL VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmh2 run ENB rh1 VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmh3 run rdb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmh4 run ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmh5 hold run RAIL VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmh6 hold run VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Soft-start, 0.25 uA into 3 pF from RAIL, so SS never passes the rail; about 7 us to 0.6 V
+xmss SS prb RAIL VIN sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcss SS VSS cap_cmim w=45u l=45u
+xmssd SS hold VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Pull-up drive: PUB low while hold, but never more than three PMOS diodes below VIN
+xmpbu PUB pb VIN VIN sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpbd PUB hold VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcl1 cl1 cl1 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcl2 cl2 cl2 cl1 VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcl3 PUB PUB cl2 VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends thrim_bias

@@ -1,0 +1,48 @@
+* thrim_ea: folded-cascode error amplifier with adaptive bias and cascode compensation
+.subckt thrim_ea VIN VSS VREF FB SS VOUT GATE NBIAS
+
+* Currents below in units of I_d, the cascode branch current: 5 uA at 0.1 mA, about 95 uA at 10 mA.
+* The cascodes carry eight times the input devices' current, so gm_c/Cc stays above the loop's crossover
+* while the zero beta*gm1/Cc stays well below it.
+* Bias diode carries I_d/4: the static 0.5 uA plus the sense replica's current
+xmnd NBIAS NBIAS VSS VSS sg13_hv_nmos w=12u l=2u ng=4 as=4.08p ad=4.08p ps=26u pd=26u
+
+* Adaptive bias filtered to about 160 kHz, so the sense path cannot add phase inside the loop's bandwidth
+xrf NBIAS nbf VSS rppd w=0.5u l=394u
+xcf nbf VSS cap_cmim w=57.7u l=57.7u
+
+* Tail bias, I_d/8 into the PMOS diode, tail I_d/4
+xmnpd pd nbf VSS VSS sg13_hv_nmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=13u pd=13u
+xmpd pd pd VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=42u pd=42u
+xmtail tail pd VIN VIN sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=84u pd=84u
+
+* Input pair in its own well, I_d/8 each; weak inversion at every load, gm/ID near 25
+xm1 fa FB tail tail sg13_hv_pmos w=120u l=0.6u ng=12 as=40.8p ad=40.8p ps=248u pd=248u
+xm2 fbo VREF tail tail sg13_hv_pmos w=120u l=0.6u ng=12 as=40.8p ad=40.8p ps=248u pd=248u
+* Soft-start device: the lower of VREF and SS leads
+xm2s fbo SS tail tail sg13_hv_pmos w=120u l=0.6u ng=12 as=40.8p ad=40.8p ps=248u pd=248u
+
+* Folding sinks, 9/8 I_d each
+xmna fa nbf VSS VSS sg13_hv_nmos w=54u l=2u ng=18 as=18.4p ad=18.4p ps=117u pd=117u
+xmnb fbo nbf VSS VSS sg13_hv_nmos w=54u l=2u ng=18 as=18.4p ad=18.4p ps=117u pd=117u
+
+* NMOS cascodes, I_d each; gm_c sets the folding pole gm_c/Cc
+xmcna xm vcn fa VSS sg13_hv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=84u pd=84u
+xmcnb GATE vcn fbo VSS sg13_hv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=84u pd=84u
+
+* Wide-swing PMOS cascode mirror, I_d each
+xmpla ya xm VIN VIN sg13_hv_pmos w=96u l=2u ng=8 as=32.6p ad=32.6p ps=200u pd=200u
+xmplb yb xm VIN VIN sg13_hv_pmos w=96u l=2u ng=8 as=32.6p ad=32.6p ps=200u pd=200u
+xmpca xm vcp ya VIN sg13_hv_pmos w=48u l=0.5u ng=4 as=16.3p ad=16.3p ps=100u pd=100u
+xmpcb GATE vcp yb VIN sg13_hv_pmos w=48u l=0.5u ng=4 as=16.3p ad=16.3p ps=100u pd=100u
+
+* Cascode gate biases at I_d/8. The NMOS diode runs at 8 times the cascodes' current density, so the sinks keep
+* 0.11 V at 0.1 mA and 0.34 V at 10 mA, which leaves the gate its swing down to 0.7 V at VIN = 1.8 V
+xmpvcn vcn pd VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=42u pd=42u
+xmvcn vcn vcn VSS VSS sg13_hv_nmos w=1u l=1.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnvcp vcp nbf VSS VSS sg13_hv_nmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=13u pd=13u
+xmvcp vcp vcp VIN VIN sg13_hv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* Cascode compensation from VOUT into the folding node, 7 pF, about twice the gate's capacitance at 0.1 mA
+xcc VOUT fbo cap_cmim w=68.3u l=68.3u
+.ends thrim_ea

@@ -1,0 +1,1 @@
+"""Thrim production software: the one-point trim and its ngspice driver."""
