@@ -15,13 +15,13 @@ iprobe 0 gate dc 0 ac 0
 
 .control
 save v(gate) v(gate_ea) i(vprobe) v(xrig.xdut.fb)
-ac dec 20 10 1g
+ac dec 20 1m 1g
 let v_ea = v(gate_ea)
 let v_gate = v(gate)
 let v_fb = v(xrig.xdut.fb)
 alter vprobe ac = 0
 alter iprobe ac = 1
-ac dec 20 10 1g
+ac dec 20 1m 1g
 let i_probe = i(vprobe)
 wrdata loop.txt real(ac1.v_ea) imag(ac1.v_ea) real(ac1.v_gate) imag(ac1.v_gate) real(ac1.v_fb) imag(ac1.v_fb) real(i_probe) imag(i_probe)
 .endc

@@ -10,8 +10,8 @@ rload vout 0 {1.2/iload}
 
 .control
 save v(vout)
-ac dec 20 10 10meg
-meas ac gain_dc find vdb(vout) at=10
+ac dec 20 1m 10meg
+meas ac gain_dc find vdb(vout) at=1m
 meas ac gain_100k find vdb(vout) at=100k
 meas ac gain_1m find vdb(vout) at=1meg
 let psrr_dc_db = -gain_dc

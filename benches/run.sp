@@ -2,6 +2,8 @@ Thrim main function: the regulator powers clocked logic while the trim steps acr
 .include spice/thrim.spice
 .include benches/load_logic.spice
 
+* The clock starts at 100 ns; errors are measured from tlogic, after VOUT has taken up the logic's current.
+* The logic clocks for 1.1 us only, because every clock cycle costs over a second of CPU time.
 .param tclk=20n tlogic=0.35u tstep1=0.5u tstep2=0.8u tsettle=0.3u tend=1.2u
 
 * Supply, reference through 10 kohm, enable through 1 kohm
@@ -25,6 +27,7 @@ xcout vout 0 cap_cmim w=800u l=833.3u
 iload vout 0 10m
 vclk clock 0 pulse(0 {vlogic} 100n 150p 150p {tclk/2-150p} {tclk})
 rclk clock clk 100
+* Reset rises while CLK is low, 5 ns before a rising edge, as the checker expects
 vrst reset 0 pwl(0 0 195n 0 {195n+200p} {vlogic})
 rrst reset rst_n 1k
 xload vout 0 clk rst_n err thrim_load

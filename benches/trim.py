@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from thrim import ngspice, trim  # noqa: E402
 
 TARGET_V = trim.TARGET_V
-TEMPS = (27, -40, 105)
+TEMPS = (27, 105, -40)
 
 # Corners of the VIN and load range in the order the sweep visits them. The first is
 # the trim condition (3.3 V, 1 mA), where every sweep starts.
@@ -23,13 +23,15 @@ PATH = (
     (1.8, 1e-4), (1.8, 1e-3), (1.8, 1e-2),
 )
 STEPS = 4
-RETRY_STEPS = 16
+TEMP_STEPS = 12
+REFINE = 4
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# A reload that kept the mismatch draw repeats the trim reading to Newton precision;
-# a new draw moves it by millivolts.
-REPEAT_LIMIT_V = 10e-6
+# A reload that kept the mismatch draw repeats the trim reading, and a restart on the
+# powered-up branch repeats the continuation that led to it, within the Newton
+# tolerance (reltol 1e-4 of 1.2 V). A new draw or another branch moves VOUT by millivolts.
+REPEAT_LIMIT_V = 150e-6
 
 DEFAULT_STEPPING = "gminsteps=10 srcsteps=10 itl1=100"
 RETRY_STEPPING = "gminsteps=100 srcsteps=100 itl1=400"
@@ -135,6 +137,10 @@ def write_deck(run_dir, hint):
         lines += [f"vtrim{bit} trim{bit}_src 0 dc 0", f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
     lines += [
         "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 thrim",
+        "",
+        "* Every node gets 1e15 ohm to ground. Without it some ladder nodes have no DC",
+        "* path in the simulator at -40 C, and each step of a DC sweep meets a singular matrix.",
+        ".option rshunt=1e15",
         f".include {hint}",
         ".end",
     ]
@@ -144,22 +150,41 @@ def write_deck(run_dir, hint):
 
 
 class Bench:
-    def __init__(self, session, deck, vlogic):
+    """The deck in one ngspice session, reloaded only to change its .nodeset hint."""
+
+    def __init__(self, session, deck, hint, vlogic):
         self.session = session
         self.deck = deck
+        self.hint = hint
         self.vlogic = vlogic
+        self.temp = 27
+        self.code = 0
         self.retries = 0
 
-    def load(self):
+    def load(self, hint_text=None):
+        if hint_text is not None:
+            self.hint.write_text(hint_text)
+            self.session.command("remcirc")
         self.session.load(self.deck)
         self.session.command("save vout vin")
+        self.set_temperature(self.temp)
+        self.set_code(self.code)
 
     def set_code(self, code):
+        self.code = code
         for bit, level in zip(range(4, -1, -1), trim.trim_bits(code)):
             self.session.command(f"alter vtrim{bit} dc = {level * self.vlogic}")
 
     def set_temperature(self, temp):
+        self.temp = temp
         self.session.command(f"option temp = {temp}")
+
+    def solution(self, label):
+        """The present node voltages as a .nodeset hint."""
+        nodes = self.hint.with_suffix(".ic")
+        self.session.command(f"wrnodev {nodes}")
+        lines = ngspice.nodesets(nodes.read_text())
+        return f"* Node voltages {label}\n" + "\n".join(lines) + "\n"
 
     def vout(self, where):
         """VOUT at the trim condition from a true operating point."""
@@ -175,25 +200,31 @@ class Bench:
                 self.session.command(f"option {DEFAULT_STEPPING}")
         return self.session.values(["v(vout)"])["v(vout)"]
 
-    def walk(self, where):
+    def sweep(self, command, points, where):
+        """Run a DC sweep with `points` steps a unit; once more with finer steps after
+        a transient-op fallback. Returns the steps a unit that converged."""
+        for attempt, steps in enumerate((points, points * REFINE)):
+            text = command(steps)
+            try:
+                lines = self.session.command(text)
+            except ngspice.FallbackError as error:
+                if attempt:
+                    raise
+                self.retries += 1
+                note(f"{where}: {error}; retrying with {REFINE} times smaller steps")
+                continue
+            return steps, ngspice.data_rows(lines)
+
+    def walk(self, expected):
         """VOUT at every corner of PATH, by one DC sweep from the trim condition.
 
         Each point starts from the one before, so the loop stays in the state it
-        powered up in. A sweep that needs ngspice's transient fallback is run
-        again with smaller steps."""
-        try:
-            return self._walk(STEPS)
-        except ngspice.FallbackError as error:
-            self.retries += 1
-            note(f"{where}: {error}; retrying with {RETRY_STEPS} steps a leg")
-            return self._walk(RETRY_STEPS)
-
-    def _walk(self, steps):
+        powered up in. The first point must repeat the reading that led here."""
         last = len(PATH) - 1
-        lines = self.session.command(f"dc vpath 0 {last} {1 / steps!r}")
-        rows = ngspice.data_rows(lines)
+        where = f"t {self.code:+d}, {self.temp} C"
+        steps, rows = self.sweep(lambda n: f"dc vpath 0 {last} {1 / n!r}", STEPS, where)
         if rows != last * steps + 1:
-            raise ngspice.NgspiceError(f"the sweep gave {rows} points, not {last * steps + 1}")
+            raise ngspice.NgspiceError(f"{where}: the sweep gave {rows} points")
 
         indices = [index * steps for index in range(len(PATH))]
         names = [f"v(vout)[{i}]" for i in indices] + [f"v(vin)[{i}]" for i in indices]
@@ -201,31 +232,54 @@ class Bench:
         result = []
         for i, (vin, load) in zip(indices, PATH):
             if abs(values[f"v(vin)[{i}]"] - vin) > 1e-9:
-                raise ngspice.NgspiceError(f"point {i} of the sweep is not at {vin} V")
+                raise ngspice.NgspiceError(f"{where}: point {i} of the sweep is not at {vin} V")
             result.append((vin, load, values[f"v(vout)[{i}]"]))
+        same_branch(result[0][2], expected, where)
         return result
 
+    def move_temperature(self, temp):
+        """Carry the trim condition to another temperature by a DC sweep, then reload
+        with that solution as the hint. Returns VOUT where the sweep arrived."""
+        start = self.temp
+        where = f"t {self.code:+d}, {start} to {temp} C"
+        steps, rows = self.sweep(lambda n: f"dc temp {start} {temp} {(temp - start) / n!r}",
+                                 TEMP_STEPS, where)
+        if rows != steps + 1:
+            raise ngspice.NgspiceError(f"{where}: the sweep gave {rows} points")
+        name = f"v(vout)[{steps}]"
+        arrived = self.session.values([name])[name]
 
-def sweep(bench, code):
-    """Worst VOUT error in percent over VIN, temperature and load at one code."""
-    bench.set_code(code)
+        hint = self.solution(f"at {temp} C, t = {self.code}")
+        self.temp = temp
+        self.load(hint)
+        return arrived
+
+
+def same_branch(vout, expected, where):
+    if abs(vout - expected) > REPEAT_LIMIT_V:
+        raise RuntimeError(f"{where}: the sweep starts at {vout:.6f} V, not at {expected:.6f} V "
+                           "as the continuation that led here, so it left the powered-up state")
+
+
+def worst_error(bench, code, home, home_v):
+    """Worst VOUT error in percent over VIN, temperature and load at one code.
+
+    home is the hint for 27 C and home_v the trim-condition reading there."""
+    bench.temp = 27
+    bench.code = code
+    bench.load(home)
     worst, worst_at = -1.0, ""
+    expected = home_v
     for temp in TEMPS:
-        bench.set_temperature(temp)
-        for vin, load, vout in bench.walk(f"t {code:+d}, {temp} C"):
+        if temp != bench.temp:
+            expected = bench.move_temperature(temp)
+        for vin, load, vout in bench.walk(expected):
             error = 100.0 * abs(vout - TARGET_V) / TARGET_V
             if error > worst:
                 worst = error
                 worst_at = f"{vout:.5f} V at {vin} V, {temp} C, {1e3 * load:g} mA"
     note(f"t {code:+d}: worst {worst_at}")
     return worst
-
-
-def write_hint(session, path):
-    nodes = path.with_suffix(".ic")
-    session.command(f"wrnodev {nodes}")
-    lines = ngspice.nodesets(nodes.read_text())
-    path.write_text("* Node voltages at the trim condition, t = 0\n" + "\n".join(lines) + "\n")
 
 
 def run():
@@ -238,22 +292,17 @@ def run():
 
     session = ngspice.Session(init=Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit")
     session.command("set numdgt=10")
-    bench = Bench(session, deck, vlogic)
+    bench = Bench(session, deck, hint, vlogic)
     bench.load()
 
     # Production trim at 27 C, 3.3 V and 1 mA
-    bench.set_temperature(27)
-    bench.set_code(0)
     untrimmed = bench.vout("trim reading at t 0")
 
-    # Every later analysis starts from this solution (as .nodeset), so that at another
-    # temperature or code it converges to the powered-up state. The reload keeps the
+    # Later analyses start from this solution (as .nodeset), so that at another
+    # temperature or code they converge to the powered-up state. The reload keeps the
     # mismatch draw because the seed is set in the deck; the repeat reading shows it.
-    write_hint(session, hint)
-    session.command("remcirc")
-    bench.load()
-    bench.set_temperature(27)
-    bench.set_code(0)
+    home = bench.solution("at the trim condition, t = 0")
+    bench.load(home)
     repeat = bench.vout("repeat reading at t 0")
     if abs(repeat - untrimmed) > REPEAT_LIMIT_V:
         raise RuntimeError(f"the reload moved the trim reading from {untrimmed:.6f} V "
@@ -266,8 +315,8 @@ def run():
     note(f"untrimmed {untrimmed:.5f} V, code {code:+d}, trimmed {trimmed:.5f} V "
          f"(predicted {result.predicted_v:.5f} V)")
 
-    after = sweep(bench, code)
-    before = after if code == 0 else sweep(bench, 0)
+    after = worst_error(bench, code, home, trimmed)
+    before = after if code == 0 else worst_error(bench, 0, home, untrimmed)
 
     print(f"error_pct = {after:.4f}")
     print(f"error_before_pct = {before:.4f}")

@@ -51,9 +51,13 @@ xmss SS prb RAIL VIN sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xcss SS VSS cap_cmim w=45u l=45u
 xmssd SS hold VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Pull-up drive: PUB low while hold, but never more than three PMOS diodes below VIN
+* Pull-up drive: PUB low while hold, but never more than three PMOS diodes below VIN. The
+* pull-down is limited to about 1 uA so the diodes win, and its cascode on RAIL splits VIN.
 xmpbu PUB pb VIN VIN sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpbd PUB hold VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpbc PUB RAIL pbn VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpbd pbn hold VSS VSS sg13_hv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1.0u pd=1.0u
+* pbn has only two small drains on it, so give it charge to keep hold's edge from kicking it
+xcpbn pbn VSS cap_cmim w=7u l=7u
 xmcl1 cl1 cl1 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcl2 cl2 cl2 cl1 VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcl3 PUB PUB cl2 VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

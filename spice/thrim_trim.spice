@@ -6,8 +6,8 @@
 xmsw RAIL pg VIN VIN sg13_hv_pmos w=4u l=0.5u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
 xmsd pg pg VIN VIN sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Reference, 150 nA a branch at tt and flat over the corners: mrc and mrd in weak inversion
-* (gm/ID 16 and 25, K = 8), mrr a triode resistor gated by RAIL
+* Reference, 150 nA a branch at tt and 125 to 180 nA over the corners: mrc and mrd in weak
+* inversion (gm/ID 16 and 25, K = 8), mrr a triode resistor gated by RAIL
 xmra pb pb RAIL RAIL sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrb nb pb RAIL RAIL sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrc nb nb VSS VSS sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -15,7 +15,7 @@ xmrd pb nb rs VSS sg13_hv_nmos w=32u l=8u ng=8 as=6.12p ad=6.12p ps=37.6u pd=37.
 xmrr rs RAIL VSS VSS sg13_hv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Start-up. While VIN - RAIL exceeds a threshold, mbk lifts st, which pulls pg down and
-* starts the reference; msb holds st low once the reference runs (8 nA left in mbk at 3.3 V)
+* starts the reference; msb holds st low once the reference runs (mbk leaves 40 nA at most)
 xmbk st RAIL VIN VIN sg13_hv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsb st nb VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsc pb st VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -45,7 +45,7 @@ def test_missing_netlist_fails(tmp_path):
 
 # Worst voltages
 def test_worst_voltages_known_answer():
-    results = stress.worst_voltages(list(devices().values()), stress.read_raw(CASES / "stress_wave.raw"))
+    results = stress.worst_voltages(list(devices().values()), stress.read_raw(CASES / "stress_wave.txt"))
     worst = worst_of(results)
     assert worst["xdut.xl1.xmn"] == pytest.approx({"gs": 3.5, "gd": 3.4})
     assert worst["xdut.xl1.xmp"] == pytest.approx({"gs": 0.6, "gd": 3.4})
@@ -68,7 +68,7 @@ def test_worst_is_the_largest_magnitude_in_either_order(order):
 
 
 def test_missing_node_fails():
-    vectors = stress.read_raw(CASES / "stress_wave.raw")
+    vectors = stress.read_raw(CASES / "stress_wave.txt")
     del vectors["xdut.mid"]
     with pytest.raises(stress.StressError, match="xdut.mid"):
         stress.worst_voltages(list(devices().values()), vectors)
@@ -76,7 +76,7 @@ def test_missing_node_fails():
 
 def test_garbled_or_missing_waveform_fails(tmp_path):
     with pytest.raises(stress.StressError):
-        stress.read_raw(CASES / "stress_garbled.raw")
+        stress.read_raw(CASES / "stress_garbled.txt")
     with pytest.raises(stress.StressError):
         stress.read_raw(tmp_path / "none.raw")
     (tmp_path / "short.raw").write_text("Title: x\nNo. Variables: 2\n")

@@ -40,28 +40,32 @@ def ladder_lines():
     # resistance, whose temperature coefficient differs, cancels at the middle tap
     mean_step = (fractions[-16] - fractions[15]) / 31
     total = resistance(SEGMENT_UM) / mean_step
-    bottom_units = round(fractions[15] * total / unit)
-    top_units = round((1 - fractions[-16]) * total / unit)
-    # Keep the taps' ratios exact: the segments absorb the rounding of the unit chains
-    total = (bottom_units + top_units) * unit / (1 - (fractions[-16] - fractions[15]))
-    lines = [f"* R total {total / 1e3:.1f} kohm, {bottom_units} + {top_units} units of {unit:.0f} ohm, 31 tap segments"]
+    bottom = chain(fractions[15] * total, unit)
+    top = chain((1 - fractions[-16]) * total, unit)
+    lines = [f"* R total {total / 1e3:.1f} kohm, chains of {len(bottom)} and {len(top)} resistors near {unit:.0f} ohm, 31 tap segments"]
 
-    node, count = "VSS", 0
-    for index in range(bottom_units):
-        upper = "tap15" if index == bottom_units - 1 else f"b{index}"
-        lines.append(f"xrb{index} {node} {upper} VSS rppd w={WIDTH_UM}u l={CHAIN_UM}u")
-        node, count = upper, count + 1
+    node = "VSS"
+    for index, length in enumerate(bottom):
+        upper = "tap15" if index == len(bottom) - 1 else f"b{index}"
+        lines.append(f"xrb{index} {node} {upper} VSS rppd w={WIDTH_UM}u l={length:.3f}u")
+        node = upper
     for t in range(15, -16, -1):
         step = (fractions[t - 1] - fractions[t]) * total
         length = (step - CONTACT_OHM) / SHEET_OHM_PER_UM
         name = f"tap{t - 1}".replace("-", "m")
         lines.append(f"xrs{t - 1 + 16} {node} {name} VSS rppd w={WIDTH_UM}u l={length:.3f}u")
         node = name
-    for index in range(top_units):
-        upper = "VOUT" if index == top_units - 1 else f"a{index}"
-        lines.append(f"xra{index} {node} {upper} VSS rppd w={WIDTH_UM}u l={CHAIN_UM}u")
+    for index, length in enumerate(top):
+        upper = "VOUT" if index == len(top) - 1 else f"a{index}"
+        lines.append(f"xra{index} {node} {upper} VSS rppd w={WIDTH_UM}u l={length:.3f}u")
         node = upper
     return lines
+
+
+def chain(target, unit):
+    """Lengths of a chain of resistors near one unit each whose resistance adds up to the target exactly."""
+    count = max(1, round(target / unit))
+    return [(target / count - CONTACT_OHM) / SHEET_OHM_PER_UM] * count
 
 
 def tree_lines():

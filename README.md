@@ -1,0 +1,74 @@
+# Thrim
+
+Thrim is a capacitor-less low-dropout regulator, a hard macro on IHP SG13G2, that makes the 1.2 V core supply of a microcontroller from a 1.8 to 3.6 V input. Its only output capacitor is the core's own 1 nF of cap_cmim decoupling, and it powers the core's switching logic directly. After a one-point production trim at 27 C, 3.3 V and 1 mA the output is held within 1.5% of 1.200 V over -40 to 105 C, the whole input range and loads from 0.1 to 10 mA.
+
+A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives the gate of an sg13_hv PMOS pass device. Its tail and folding currents follow a 1/430 replica of the pass current (adaptive bias), and its 7 pF compensation capacitor returns VOUT into the low-impedance folding node (cascode compensation), so the loop stays stable while the output pole moves a hundredfold with load. The output is set by an rppd ladder with 32 taps, 0.39% apart, which a Gray-coded tree of sg13_hv switches passes to the amplifier.
+
+## Block diagram
+
+```
+ VIN ──┬───────────────────────────┬──────────────────────┐
+       │ thrim_core                │ thrim_pass           │
+ EN ──►│  thrim_bias: beta mult.,  │  pass PMOS ──────────┼──► VOUT ──┬── 1 nF cap_cmim
+       │  start-up, ready, soft-   │  1/430 sense replica │           └── sg13g2 logic
+       │  start, PUB drive         │  gate pull-up        │
+ VREF ─┼─► thrim_ea ── gate ──────►│                      │
+ (10k) │     ▲ fb   ▲ Cc from VOUT │                      │
+       │     │      └── sense current (adaptive bias)     │
+       │  thrim_ladder: rppd ladder, Gray-ordered tap tree ◄── VOUT
+       │     ▲ S[4:0], SB[4:0] on RAIL
+       │  thrim_trim: clamped RAIL, EN limiter, level shifters
+       │     ▲ G[4:0] on VOUT
+ TRIM ─┴─► thrim_code: sg13g2 XOR gates, two's complement to Gray
+```
+
+| Cell | File | Contents |
+|---|---|---|
+| thrim_core | spice/thrim_core.spice, thrim_bias.spice, thrim_ea.spice | Bias, start-up, ready detector, soft-start, error amplifier |
+| thrim_pass | spice/thrim_pass.spice | Pass device (3000 um), sense replica, gate pull-up |
+| thrim_ladder | spice/thrim_ladder.spice | rppd ladder and tap tree, typed out by design/ladder/ladder.py |
+| thrim_trim | spice/thrim_trim.spice | Clamped logic rail, EN input, five level shifters |
+| thrim_code | spice/thrim_code.spice | Four XOR gates and a buffer on VOUT |
+| thrim | spice/thrim.spice | Top level with estimated wire loads |
+
+Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` writes from ngspice sweeps.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.8 to 3.6 V | Input supply |
+| VSS | ground | 0 V | |
+| VOUT | output | 1.2 V | Regulated output, 0.1 to 10 mA |
+| VREF | input | 0.6 V ±3% | Bandgap reference through 10 kohm, gates only |
+| EN | input | 0 or VIN | High enables; low holds the pass gate at VIN and turns the bias off |
+| TRIM[4:0] | input | 0 or 1.2 V | Trim step t in two's complement, VOUT = 2 VREF (1 + 0.0039 t) |
+
+## Results
+
+The figures below are from `signoff sim signoff/thrim.toml BENCH --corner CORNER`, simulated on the schematic with estimated wire loads. No layout is drawn yet, so no figure is from an extracted layout, and the model does not exist yet. The whole table at every corner is written by `signoff run` to build/signoff/thrim/spec/table.md.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows that miss, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+## Running
+
+On a fresh machine of the project's kind (IHP SG13G2 in $PDK_ROOT, ngspice and signoff on the PATH):
+
+```
+make run          # the main job: the regulator powers the clocked logic at typical
+bash .ci/run      # installs what the checks use, then runs make check: tests, own checks and sign-off
+```
+
+`make check` rebuilds the generated netlist and compares it with the committed one, runs the tests in tests/, runs the own stress check (`make stress`), runs `signoff run` on signoff/thrim.toml and prints signoff/pending.
+
+## Sign-off
+
+The project needs the `signoff` tool, which is installed on the machine and is not part of this repository. `signoff run signoff/thrim.toml` runs every bench at the corners of the locked limits (signoff/thrim.limits.toml, an equal copy of the locked file) and judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off yet.
+
+## Trim procedure
+
+The production trim is Python product code in thrim/trim.py. It reads VOUT at 27 C, 3.3 V and 1 mA with t = 0, computes t from the reading, applies it and reads again, and it refuses a result that moved the wrong way or by the wrong amount. The trim bench (benches/trim.py) runs this procedure on the transistors in one ngspice session, so the trim and its check see the same mismatch draw.

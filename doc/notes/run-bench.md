@@ -1,0 +1,42 @@
+# Run bench and its logic load, first attempts
+
+The run bench powers thrim_load, a small block of sg13g2 cells that stands for the microcontroller's core, from VOUT together with the 1 nF of cap_cmim and a 10 mA sink. The block is a three-bit LFSR with its clock tree (122 transistors). Half of the clock wire is driven from an inverting branch, so the block draws its charge in two bursts per cycle rather than one. It draws 1.01 mA on average from an ideal 1.2 V supply at tt, 27 C and 50 MHz. A checker in XSPICE digital samples the state on each falling clock edge, predicts the next state and compares it with what the flip-flops hold after the following rising edge. Every wrong step holds ERR at 1 V for one clock period, and the bench integrates ERR over the run to count them.
+
+| Port | Function |
+|---|---|
+| VOUT | Supply of the logic, the regulator's output |
+| VSS | Ground |
+| CLK | Clock from the bench, 0 to vlogic |
+| RST_N | Active-low reset from the bench, 0 to vlogic, released while CLK is low |
+| ERR | Checker output, 1 V for one period per wrong step (XSPICE, draws nothing from VOUT) |
+
+The block was brought up alone on an ideal supply, with the kit loaded by hand, over 3 us at 50 MHz. The checker counted no wrong step at a steady 1.2 V or with an 80 ns dip to 0.9 V, 4 steps with an 80 ns dip to 0.6 V, and 80 steps in a copy whose feedback gate took q0 in place of q1. In the run bench at tt, the same wrong copy gave logic_errors = 28.
+
+## A 3 us run of the first load took 13 minutes
+
+The first block was a five-bit LFSR with buffered bus wires, checked by a second set of sg13g2 flip-flops and XOR gates on a separate 1.2 V supply, 484 transistors in all. Alone, it needed 13 minutes for 3 us. The transient step of 20 ps had become the maximum step, because ngspice takes the smaller of the step and a fiftieth of the run as its limit, and each PSP evaluation costs about 7 us. We now give the transient a 2 ns step and let the truncation error set the step at the edges, the checker is digital, and the LFSR has three bits.
+
+## The digital checker tightened the step control
+
+With any XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for the whole circuit. The three-bit load then needed 18,000 iterations for 400 ns instead of 10,600. The checker only observes, so the deck sets xtrtol to 7 in its control block.
+
+## Every clock cycle has a fixed cost
+
+At reltol 1e-4 even a bare clock tree (two drivers and two 7 pF wires) takes about 550 Newton iterations per 20 ns cycle, and the three-bit LFSR about 660. With the regulator in the matrix an iteration costs about 2 ms, so each clock cycle costs about 1.4 s, and a run with the logic clocked for 3 us would take about 4 minutes. The logic therefore clocks for 1.1 us (55 cycles), and both trim steps fall inside that time. The whole run takes about 2 minutes at tt, of which about 20 s is the operating point.
+
+## Measures that failed only in the full deck
+
+Three things went wrong in the measurements:
+- .meas param lines, which combine other measures, printed "failed" in the full deck (ngspice reported "insertnumber: fails"), although the same lines worked in a small deck.
+- After a control block's run, batch mode ran the analysis a second time at exit and measured again.
+- A par() expression in a .meas needs its internal vector, which a .save list drops.
+
+The deck now measures plain max and integ values of two helper nodes made by B sources (deviation and wrong), saves those nodes, and quits right after the run. A helper node first named limit clashed with the B-source function of that name.
+
+## The operating point falls back to a transient
+
+With the load on VOUT, gmin and source stepping both fail, and ngspice finds the operating point through its transient fallback in about 20 s. The result is the regulated state (VOUT 1.206 to 1.207 V at tt), with the logic held in reset and CLK low, so no latch is left undecided.
+
+## Open: overshoot after the step back to t = 0
+
+At tt the bench prints error_pct = 1.67, above the 1.5% of the specification, and logic_errors = 0. Before the first step VOUT sits at 1.206 V with about 3 mV of clock ripple. The worst point is 1.220 V, 180 ns after TRIM returns to 00000. A run that saved the select lines showed what happens there. Only S4 and SB4 move, and the XOR glitches on G3 and G0 (up to 0.65 V) do not reach S3 or S0. S4 falls about 60 to 90 ns after the TRIM edge. fb then drops 8 to 9 mV below the value of its new tap and takes more than 100 ns to recover, so the loop drives VOUT 14 mV above its level before the steps. After the step down, VOUT first rises by about 3 mV before it falls to the lower target. Both kicks point to charge from the switching select lines reaching fb.
