@@ -33,8 +33,6 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # tolerance (reltol 1e-4 of 1.2 V). A new draw or another branch moves VOUT by millivolts.
 REPEAT_LIMIT_V = 150e-6
 
-DEFAULT_STEPPING = "gminsteps=10 srcsteps=10 itl1=100"
-RETRY_STEPPING = "gminsteps=100 srcsteps=100 itl1=400"
 
 
 def note(text):
@@ -138,9 +136,10 @@ def write_deck(run_dir, hint):
     lines += [
         "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 thrim",
         "",
-        "* Every node gets 1e15 ohm to ground. Without it some ladder nodes have no DC",
-        "* path in the simulator at -40 C, and each step of a DC sweep meets a singular matrix.",
-        ".option rshunt=1e15",
+        "* Every node gets 1e13 ohm to ground. Without it nodes held only by off devices",
+        "* leave the DC matrix near singular, so Newton fails even from a solution.",
+        "* It moves VOUT by a few microvolts.",
+        ".option rshunt=1e13",
         f".include {hint}",
         ".end",
     ]
@@ -187,17 +186,15 @@ class Bench:
         return f"* Node voltages {label}\n" + "\n".join(lines) + "\n"
 
     def vout(self, where):
-        """VOUT at the trim condition from a true operating point."""
+        """VOUT at the present condition from a true operating point. After a
+        transient-op fallback, its end state becomes the hint and the op is solved again."""
         try:
             self.session.command("op")
         except ngspice.FallbackError as error:
             self.retries += 1
-            note(f"{where}: {error}; retrying with {RETRY_STEPPING}")
-            self.session.command(f"option {RETRY_STEPPING}")
-            try:
-                self.session.command("op")
-            finally:
-                self.session.command(f"option {DEFAULT_STEPPING}")
+            note(f"{where}: {error}; solving again from its end state")
+            self.load(self.solution(f"after a transient op, {where}"))
+            self.session.command("op")
         return self.session.values(["v(vout)"])["v(vout)"]
 
     def sweep(self, command, points, where):

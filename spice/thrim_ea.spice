@@ -2,8 +2,8 @@
 .subckt thrim_ea VIN VSS VREF FB SS VOUT GATE NBIAS
 
 * Currents below in units of I_d, the cascode branch current: 5 uA at 0.1 mA, about 95 uA at 10 mA.
-* The cascodes carry eight times the input devices' current, so gm_c/Cc stays above the loop's crossover
-* while the zero beta*gm1/Cc stays well below it.
+* The cascodes carry four times the input devices' current, so gm_c/Cc stays above the loop's crossover
+* while the zero beta*gm1/Cc stays below it.
 * Bias diode carries I_d/4: the static 0.5 uA plus the sense replica's current
 xmnd NBIAS NBIAS VSS VSS sg13_hv_nmos w=12u l=2u ng=4 as=4.08p ad=4.08p ps=26u pd=26u
 
@@ -11,20 +11,21 @@ xmnd NBIAS NBIAS VSS VSS sg13_hv_nmos w=12u l=2u ng=4 as=4.08p ad=4.08p ps=26u p
 xrf NBIAS nbf VSS rppd w=0.5u l=394u
 xcf nbf VSS cap_cmim w=57.7u l=57.7u
 
-* Tail bias, I_d/8 into the PMOS diode, tail I_d/4
+* Tail bias, I_d/8 into the PMOS diode, tail I_d/2
 xmnpd pd nbf VSS VSS sg13_hv_nmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=13u pd=13u
 xmpd pd pd VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=42u pd=42u
-xmtail tail pd VIN VIN sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=84u pd=84u
+xmtail tail pd VIN VIN sg13_hv_pmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=168u pd=168u
 
-* Input pair in its own well, I_d/8 each; weak inversion at every load, gm/ID near 25
-xm1 fa FB tail tail sg13_hv_pmos w=120u l=0.6u ng=12 as=40.8p ad=40.8p ps=248u pd=248u
-xm2 fbo VREF tail tail sg13_hv_pmos w=120u l=0.6u ng=12 as=40.8p ad=40.8p ps=248u pd=248u
+* Input pair in its own well, I_d/4 each; gm/ID 24 at 0.1 mA and 16 at 10 mA, which keeps the zero
+* away from the crossover at heavy load. Vsg stays near 1 V at 10 mA, ss -40 C.
+xm1 fa FB tail tail sg13_hv_pmos w=60u l=0.6u ng=6 as=20.4p ad=20.4p ps=124u pd=124u
+xm2 fbo VREF tail tail sg13_hv_pmos w=60u l=0.6u ng=6 as=20.4p ad=20.4p ps=124u pd=124u
 * Soft-start device: the lower of VREF and SS leads
-xm2s fbo SS tail tail sg13_hv_pmos w=120u l=0.6u ng=12 as=40.8p ad=40.8p ps=248u pd=248u
+xm2s fbo SS tail tail sg13_hv_pmos w=60u l=0.6u ng=6 as=20.4p ad=20.4p ps=124u pd=124u
 
-* Folding sinks, 9/8 I_d each
-xmna fa nbf VSS VSS sg13_hv_nmos w=54u l=2u ng=18 as=18.4p ad=18.4p ps=117u pd=117u
-xmnb fbo nbf VSS VSS sg13_hv_nmos w=54u l=2u ng=18 as=18.4p ad=18.4p ps=117u pd=117u
+* Folding sinks, 5/4 I_d each
+xmna fa nbf VSS VSS sg13_hv_nmos w=60u l=2u ng=20 as=20.4p ad=20.4p ps=130u pd=130u
+xmnb fbo nbf VSS VSS sg13_hv_nmos w=60u l=2u ng=20 as=20.4p ad=20.4p ps=130u pd=130u
 
 * NMOS cascodes, I_d each; gm_c sets the folding pole gm_c/Cc
 xmcna xm vcn fa VSS sg13_hv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=84u pd=84u
