@@ -24,6 +24,7 @@ PATH = (
 )
 STEPS = 4
 TEMP_STEPS = 12
+TRIM_STEPS = 24
 REFINE = 4
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -234,6 +235,26 @@ class Bench:
         same_branch(result[0][2], expected, where)
         return result
 
+    def move_code(self, code):
+        """Step the TRIM pins to another code one pin at a time, each by a DC sweep of
+        its source, reloading with the solution after each. A jump of the code in one
+        op leaves Newton too far from the new solution."""
+        for bit, (old, new) in enumerate(zip(trim.trim_bits(self.code), trim.trim_bits(code))):
+            if old == new:
+                continue
+            pin = 4 - bit
+            start, stop = old * self.vlogic, new * self.vlogic
+            where = f"TRIM{pin} to {new} toward t {code:+d}"
+            steps, rows = self.sweep(
+                lambda n: f"dc vtrim{pin} {start!r} {stop!r} {(stop - start) / n!r}",
+                TRIM_STEPS, where)
+            if rows != steps + 1:
+                raise ngspice.NgspiceError(f"{where}: the sweep gave {rows} points")
+            bits = list(trim.trim_bits(self.code))
+            bits[bit] = new
+            self.code = trim.code_from_bits(bits)
+            self.load(self.solution(f"at t = {self.code}, {self.temp} C"))
+
     def move_temperature(self, temp):
         """Carry the trim condition to another temperature by a DC sweep, then reload
         with that solution as the hint. Returns VOUT where the sweep arrived."""
@@ -306,13 +327,14 @@ def run():
                            f"to {repeat:.6f} V, so it drew new mismatch")
 
     code = trim.choose_code((0, untrimmed))
-    bench.set_code(code)
+    bench.move_code(code)
     trimmed = bench.vout(f"check reading at t {code:+d}")
     result = trim.check([(0, untrimmed), (code, trimmed)])
     note(f"untrimmed {untrimmed:.5f} V, code {code:+d}, trimmed {trimmed:.5f} V "
          f"(predicted {result.predicted_v:.5f} V)")
+    trimmed_home = bench.solution(f"at the trim condition, t = {code}")
 
-    after = worst_error(bench, code, home, trimmed)
+    after = worst_error(bench, code, trimmed_home, trimmed)
     before = after if code == 0 else worst_error(bench, 0, home, untrimmed)
 
     print(f"error_pct = {after:.4f}")

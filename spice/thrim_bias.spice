@@ -33,10 +33,11 @@ xmrs1 rne nb VSS VSS sg13_hv_nmos w=1.2u l=2u ng=1 as=0.41p ad=0.41p ps=2.88u pd
 xmrs2 rne nb rnh VSS sg13_hv_nmos w=0.8u l=2u ng=1 as=0.27p ad=0.27p ps=2.48u pd=2.48u
 xmrs3 rnh rdb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Ready threshold is one NMOS Vth on rne, near the VREF level
+* Ready threshold is one NMOS Vth on rne, near the VREF level. The pull-up on rdb needs no bias,
+* and the capacitor lifts rdb with RAIL, so the loop is held until the bias and both replicas run.
 xmdi rdb rne VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdl rdb prb RAIL VIN sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcrdb rdb VSS cap_cmim w=7u l=7u
+xmdl rdb VSS RAIL VIN sg13_hv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=1.0u pd=1.0u
+xcrdb RAIL rdb cap_cmim w=7u l=7u
 
 * run = ENA and ready, hold its complement, on RAIL
 xmh1 rh1 rdb RAIL VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -150,6 +150,14 @@ def trim_bits(code):
     return tuple((pattern >> bit) & 1 for bit in range(4, -1, -1))
 
 
+def code_from_bits(bits):
+    """Step t from TRIM4..TRIM0."""
+    if isinstance(bits, (str, bytes)) or len(bits) != 5 or any(bit not in (0, 1) for bit in bits):
+        raise TrimError(f"{bits!r} is not five bits")
+    pattern = sum(int(bit) << (4 - index) for index, bit in enumerate(bits))
+    return pattern - 32 if pattern & 0x10 else pattern
+
+
 def gray_select(code):
     """Select lines g4..g0: the Gray code of t's two's complement pattern."""
     pattern = _check_code(code) & 0x1F
