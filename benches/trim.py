@@ -24,8 +24,14 @@ PATH = (
 )
 STEPS = 4
 TEMP_STEPS = 12
-TRIM_STEPS = 24
+
+# Code step in a transient: edge at 1 us, settled by 40 us
+STEP_AT = 1e-6
+STEP_DT = 20e-9
+STEP_END = 40e-6
 REFINE = 4
+
+NO_HINT = "* No hint\n"
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -33,7 +39,6 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # powered-up branch repeats the continuation that led to it, within the Newton
 # tolerance (reltol 1e-4 of 1.2 V). A new draw or another branch moves VOUT by millivolts.
 REPEAT_LIMIT_V = 150e-6
-
 
 
 def note(text):
@@ -47,27 +52,10 @@ def environment(name):
     return value
 
 
-def subcircuits(text):
-    """Names defined by .subckt and names instantiated, both lowercase."""
-    defined, used = set(), set()
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        first = words[0].lower()
-        if first == ".subckt" and len(words) > 1:
-            defined.add(words[1].lower())
-        elif first.startswith("x"):
-            plain = [word for word in words[1:] if "=" not in word]
-            if plain:
-                used.add(plain[-1].lower())
-    return defined, used
-
-
 def stdcell_file(netlist_text, run_dir):
     """Write the kit stdcells that the netlist uses but lacks; None when it has them all."""
     top = (ROOT / "spice" / "thrim.spice").read_text()
-    defined, used = subcircuits(netlist_text + "\n" + top)
+    defined, used = ngspice.subcircuit_names(netlist_text + "\n" + top)
     missing = sorted(name for name in used - defined if name.startswith("sg13g2_"))
     if not missing:
         return None
@@ -118,7 +106,9 @@ def write_deck(run_dir, hint):
         f".include {ROOT / 'spice' / 'thrim.spice'}",
         "",
         f"vin vin_base 0 dc {vin}",
-        f"iload vout 0 dc {load!r}",
+        "* The core is a resistive load that draws the load current at 1.2 V. An ideal current",
+        "* sink drags VOUT far below ground in Newton's first steps, and the matrix fails.",
+        f"rload vout 0 {TARGET_V / load!r}",
         "xcout vout 0 cap_cmim w=800u l=833u",
         "",
         "* VIN and the load follow one sweep variable, so a DC sweep walks the whole range.",
@@ -126,21 +116,21 @@ def write_deck(run_dir, hint):
         "* condition and ngspice's source stepping can ramp them.",
         "vpath path 0 dc 0",
         f"bvin vin vin_base V = {vin_step}",
-        f"bload vout 0 I = {load!r} * (exp({load_ratio}) - 1)",
+        f"bload vout 0 I = v(vout) * {load / TARGET_V!r} * (exp({load_ratio}) - 1)",
         "",
         "vref vref_src 0 dc {vref}",
         "rref vref_src vref_in 10k",
         "ren vin en 1k",
     ]
+    # The TRIM drivers are the core's own outputs, so a high bit is the VOUT rail through 1 kohm.
+    # A source at vlogic would hold the code gates' inputs above their rail while VOUT starts.
+    # Each bit's level (0 or 1) comes from its own source, which a transient can step.
     for bit in range(4, -1, -1):
-        lines += [f"vtrim{bit} trim{bit}_src 0 dc 0", f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
+        lines += [f"vlevel{bit} level{bit} 0 dc 0", f"btrim{bit} trim{bit}_src 0 V = v(vout) * v(level{bit})",
+                  f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
     lines += [
         "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 thrim",
         "",
-        "* Every node gets 1e13 ohm to ground. Without it nodes held only by off devices",
-        "* leave the DC matrix near singular, so Newton fails even from a solution.",
-        "* It moves VOUT by a few microvolts.",
-        ".option rshunt=1e13",
         f".include {hint}",
         ".end",
     ]
@@ -173,7 +163,7 @@ class Bench:
     def set_code(self, code):
         self.code = code
         for bit, level in zip(range(4, -1, -1), trim.trim_bits(code)):
-            self.session.command(f"alter vtrim{bit} dc = {level * self.vlogic}")
+            self.session.command(f"alter vlevel{bit} dc = {level}")
 
     def set_temperature(self, temp):
         self.temp = temp
@@ -184,19 +174,26 @@ class Bench:
         nodes = self.hint.with_suffix(".ic")
         self.session.command(f"wrnodev {nodes}")
         lines = ngspice.nodesets(nodes.read_text())
-        return f"* Node voltages {label}\n" + "\n".join(lines) + "\n"
+        # Nodes held only by off devices (unselected tree branches, the PUB clamp) leave
+        # Newton's matrix near singular, so a solve from a hint gives every node 1e13 ohm to
+        # ground, which moves VOUT by a few microvolts. The transient fallback from zero runs
+        # without it, because with it that start-up stopped at most nonzero codes.
+        return f"* Node voltages {label}\n.option rshunt=1e13\n" + "\n".join(lines) + "\n"
 
     def vout(self, where):
         """VOUT at the present condition from a true operating point. After a
         transient-op fallback, its end state becomes the hint and the op is solved again."""
         try:
-            self.session.command("op")
-        except ngspice.FallbackError as error:
-            self.retries += 1
-            note(f"{where}: {error}; solving again from its end state")
-            self.load(self.solution(f"after a transient op, {where}"))
-            self.session.command("op")
-        return self.session.values(["v(vout)"])["v(vout)"]
+            try:
+                self.session.command("op")
+            except ngspice.FallbackError as error:
+                self.retries += 1
+                note(f"{where}: {error}; solving again from its end state")
+                self.load(self.solution(f"after a transient op, {where}"))
+                self.session.command("op")
+            return self.session.values(["v(vout)"])["v(vout)"]
+        except ngspice.NgspiceError as error:
+            raise ngspice.NgspiceError(f"{where}: {error}") from None
 
     def sweep(self, command, points, where):
         """Run a DC sweep with `points` steps a unit; once more with finer steps after
@@ -207,10 +204,12 @@ class Bench:
                 lines = self.session.command(text)
             except ngspice.FallbackError as error:
                 if attempt:
-                    raise
+                    raise ngspice.NgspiceError(f"{where}: {error}") from None
                 self.retries += 1
                 note(f"{where}: {error}; retrying with {REFINE} times smaller steps")
                 continue
+            except ngspice.NgspiceError as error:
+                raise ngspice.NgspiceError(f"{where}: {error}") from None
             return steps, ngspice.data_rows(lines)
 
     def walk(self, expected):
@@ -236,24 +235,21 @@ class Bench:
         return result
 
     def move_code(self, code):
-        """Step the TRIM pins to another code one pin at a time, each by a DC sweep of
-        its source, reloading with the solution after each. A jump of the code in one
-        op leaves Newton too far from the new solution."""
-        for bit, (old, new) in enumerate(zip(trim.trim_bits(self.code), trim.trim_bits(code))):
-            if old == new:
-                continue
-            pin = 4 - bit
-            start, stop = old * self.vlogic, new * self.vlogic
-            where = f"TRIM{pin} to {new} toward t {code:+d}"
-            steps, rows = self.sweep(
-                lambda n: f"dc vtrim{pin} {start!r} {stop!r} {(stop - start) / n!r}",
-                TRIM_STEPS, where)
-            if rows != steps + 1:
-                raise ngspice.NgspiceError(f"{where}: the sweep gave {rows} points")
-            bits = list(trim.trim_bits(self.code))
-            bits[bit] = new
-            self.code = trim.code_from_bits(bits)
-            self.load(self.solution(f"at t = {self.code}, {self.temp} C"))
+        """Step the TRIM pins to another code in a transient from the present solution, as the
+        core's register would, then solve the operating point from where the transient ends.
+        A fresh start at a nonzero code, a DC sweep of a TRIM pin and a slow TRIM edge all
+        stopped where the code gates switch; a 1 ns edge passes them at once."""
+        if code == self.code:
+            return
+        where = f"step from t {self.code:+d} to t {code:+d}"
+        for bit, old, new in zip(range(4, -1, -1), trim.trim_bits(self.code), trim.trim_bits(code)):
+            self.session.command(f"alter @vlevel{bit}[pwl] = [ 0 {old} {STEP_AT!r} {old} {STEP_AT + 1e-9!r} {new} ]")
+        try:
+            self.session.command(f"tran {STEP_DT!r} {STEP_END!r}")
+        except ngspice.NgspiceError as error:
+            raise ngspice.NgspiceError(f"{where}: {error}") from None
+        self.code = code
+        self.load(self.solution(f"after the {where}"))
 
     def move_temperature(self, temp):
         """Carry the trim condition to another temperature by a DC sweep, then reload
@@ -286,18 +282,16 @@ def worst_error(bench, code, home, home_v):
     bench.temp = 27
     bench.code = code
     bench.load(home)
-    worst, worst_at = -1.0, ""
+    points = []
     expected = home_v
     for temp in TEMPS:
         if temp != bench.temp:
             expected = bench.move_temperature(temp)
         for vin, load, vout in bench.walk(expected):
-            error = 100.0 * abs(vout - TARGET_V) / TARGET_V
-            if error > worst:
-                worst = error
-                worst_at = f"{vout:.5f} V at {vin} V, {temp} C, {1e3 * load:g} mA"
-    note(f"t {code:+d}: worst {worst_at}")
-    return worst
+            points.append((f"{vin} V, {temp} C, {1e3 * load:g} mA ({vout:.5f} V)", vout))
+    error, where = trim.worst_error(points)
+    note(f"t {code:+d}: worst at {where}")
+    return error
 
 
 def run():
@@ -305,7 +299,7 @@ def run():
     run_dir = Path(environment("SIGNOFF_DIR"))
     vlogic = float(environment("SIGNOFF_VLOGIC"))
     hint = run_dir / "hint.spice"
-    hint.write_text("* No hint yet\n")
+    hint.write_text(NO_HINT)
     deck = write_deck(run_dir, hint)
 
     session = ngspice.Session(init=Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit")
@@ -327,11 +321,11 @@ def run():
                            f"to {repeat:.6f} V, so it drew new mismatch")
 
     code = trim.choose_code((0, untrimmed))
+    note(f"untrimmed {untrimmed:.5f} V, code {code:+d}")
     bench.move_code(code)
     trimmed = bench.vout(f"check reading at t {code:+d}")
     result = trim.check([(0, untrimmed), (code, trimmed)])
-    note(f"untrimmed {untrimmed:.5f} V, code {code:+d}, trimmed {trimmed:.5f} V "
-         f"(predicted {result.predicted_v:.5f} V)")
+    note(f"trimmed {trimmed:.5f} V, predicted {result.predicted_v:.5f} V")
     trimmed_home = bench.solution(f"at the trim condition, t = {code}")
 
     after = worst_error(bench, code, trimmed_home, trimmed)

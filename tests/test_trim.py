@@ -10,6 +10,7 @@ from thrim.trim import (
     gray_select,
     predict,
     trim_bits,
+    worst_error,
 )
 
 
@@ -212,3 +213,25 @@ def test_word_helpers_refuse_bad_codes(bad):
         trim_bits(bad)
     with pytest.raises(TrimError):
         gray_select(bad)
+
+
+# Worst error over a sweep
+
+def test_worst_error_known_answer_in_both_orders():
+    points = [("a", 1.2030), ("b", 1.1850), ("c", 1.2140)]
+    for order in (points, list(reversed(points))):
+        error, label = worst_error(order)
+        assert label == "b"
+        assert error == pytest.approx(1.25)
+
+
+def test_worst_error_counts_high_and_low_alike():
+    assert worst_error([("low", 1.1880), ("high", 1.2150)]) == (pytest.approx(1.25), "high")
+    assert worst_error([("high", 1.2150), ("low", 1.1880)]) == (pytest.approx(1.25), "high")
+
+
+@pytest.mark.parametrize("bad", [[], [("a", math.nan)], [("a", "1.2")], [("a", None)],
+                                 [("a", 1.2), ("b", math.inf)]])
+def test_worst_error_refuses_missing_or_garbled(bad):
+    with pytest.raises(TrimError):
+        worst_error(bad)

@@ -11,7 +11,8 @@ class NgspiceError(RuntimeError):
 
 
 class FallbackError(NgspiceError):
-    """The operating point only converged through ngspice's transient op."""
+    """The operating point was reached only through ngspice's transient op; the
+    circuit holds that op's end state."""
 
 
 # Lowercase fragments of output lines that void a command
@@ -46,7 +47,8 @@ def problems(lines):
 
 
 def fell_back(lines):
-    return any("transient op" in line.lower() for line in lines)
+    """True when the answer came from ngspice's transient op, which may not be a DC solution."""
+    return any("transient op finished successfully" in line.lower() for line in lines)
 
 
 def parse_values(lines, names):
@@ -105,6 +107,26 @@ def nodesets(text):
     if not lines:
         raise NgspiceError("no node voltages")
     return lines
+
+
+def subcircuit_names(text):
+    """Subcircuits a netlist defines and those its x lines use, both lowercase."""
+    defined, used = set(), set()
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            if len(words) < 2:
+                raise NgspiceError(f"unnamed subcircuit: {line.strip()!r}")
+            defined.add(words[1].lower())
+        elif first.startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) < 2:
+                raise NgspiceError(f"instance without nodes or subcircuit: {line.strip()!r}")
+            used.add(plain[-1].lower())
+    return defined, used
 
 
 _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)

@@ -144,18 +144,26 @@ def check(readings, tolerance_v=METER_TOLERANCE_V):
     return TrimResult(code, untrimmed, trimmed, predicted)
 
 
+def worst_error(points):
+    """Largest VOUT error from the target in percent, and the label of its point.
+
+    points holds (label, volts) pairs; every one must be a finite number."""
+    worst = None
+    for label, volts in points:
+        if isinstance(volts, bool) or not isinstance(volts, numbers.Real) or not math.isfinite(volts):
+            raise TrimError(f"VOUT at {label} is {volts!r}, not a number")
+        error = 100.0 * abs(volts - TARGET_V) / TARGET_V
+        if worst is None or error > worst[0]:
+            worst = (error, label)
+    if worst is None:
+        raise TrimError("no VOUT to judge")
+    return worst
+
+
 def trim_bits(code):
     """TRIM4..TRIM0 for step t, in two's complement."""
     pattern = _check_code(code) & 0x1F
     return tuple((pattern >> bit) & 1 for bit in range(4, -1, -1))
-
-
-def code_from_bits(bits):
-    """Step t from TRIM4..TRIM0."""
-    if isinstance(bits, (str, bytes)) or len(bits) != 5 or any(bit not in (0, 1) for bit in bits):
-        raise TrimError(f"{bits!r} is not five bits")
-    pattern = sum(int(bit) << (4 - index) for index, bit in enumerate(bits))
-    return pattern - 32 if pattern & 0x10 else pattern
 
 
 def gray_select(code):
