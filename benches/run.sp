@@ -22,9 +22,9 @@ rtrim0 tword trim0 1k
 
 xdut vin 0 vout vref en trim4 trim3 trim2 trim1 trim0 thrim
 
-* Output: core decoupling, 10 mA sink and the clocked logic
+* Output: core decoupling, a resistor that draws 10 mA at 1.2 V, and the clocked logic
 xcout vout 0 cap_cmim w=800u l=833.3u
-iload vout 0 10m
+rload vout 0 {1.2/10m}
 vclk clock 0 pulse(0 {vlogic} 100n 150p 150p {tclk/2-150p} {tclk})
 rclk clock clk 100
 * Reset rises while CLK is low, 5 ns before a rising edge, as the checker expects

@@ -25,7 +25,9 @@ PATH = (
 STEPS = 4
 TEMP_STEPS = 12
 
-# Code step in a transient: edge at 1 us, settled by 40 us
+# Power-up ramp, and the code step in a transient: edge at 1 us, settled by 40 us
+RAMP = 10e-6
+POWER_UP_END = 60e-6
 STEP_AT = 1e-6
 STEP_DT = 20e-9
 STEP_END = 40e-6
@@ -234,6 +236,18 @@ class Bench:
         same_branch(result[0][2], expected, where)
         return result
 
+    def power_up(self):
+        """Ramp VIN from 0 in 10 us and let the soft-start finish, then solve the operating point
+        from where the transient ends. ngspice's own transient operating point starts with VIN
+        already up and stopped in some mismatch draws at slow_cold."""
+        vin = PATH[0][0]
+        self.session.command(f"alter @vin[pwl] = [ 0 0 {RAMP!r} {vin!r} ]")
+        try:
+            self.session.command(f"tran {STEP_DT!r} {POWER_UP_END!r}")
+        except ngspice.NgspiceError as error:
+            raise ngspice.NgspiceError(f"power-up: {error}") from None
+        self.load(self.solution("after power-up"))
+
     def move_code(self, code):
         """Step the TRIM pins to another code in a transient from the present solution, as the
         core's register would, then solve the operating point from where the transient ends.
@@ -307,7 +321,8 @@ def run():
     bench = Bench(session, deck, hint, vlogic)
     bench.load()
 
-    # Production trim at 27 C, 3.3 V and 1 mA
+    # Production trim at 27 C, 3.3 V and 1 mA, after a power-up like the part's own
+    bench.power_up()
     untrimmed = bench.vout("trim reading at t 0")
 
     # Later analyses start from this solution (as .nodeset), so that at another

@@ -1,14 +1,15 @@
 * thrim_bias: beta multiplier, start-up, enable, ready detector, soft-start and pull-up drive
 .subckt thrim_bias VIN VSS VREF RAIL ENA ENB ISTAT SS PUB
 
-* Beta multiplier, 1 uA a branch at tt; K = 8, weak inversion, so I = n Vt ln(K) / R
+* Beta multiplier, K = 8 and 107 kohm of rppd, 0.8 uA a branch at tt. The pair runs in moderate
+* inversion, so R was set from the simulated branch current rather than n Vt ln(K) / R.
 xmp1 pb pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmp2 nb pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn1 nb nb VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn2 pb nb ns VSS sg13_hv_nmos w=32u l=2u ng=8 as=6.8p ad=6.8p ps=48.8u pd=48.8u
 xrb ns VSS VSS rppd w=0.5u l=210u
 
-* Start-up: st stays high until the bias runs, then mn3 pulls it low; the long pull-up costs 0.2 uA
+* Start-up: st stays high until the bias runs, then mn3 pulls it low; the long pull-up costs 0.5 uA
 xmsu1 st RAIL RAIL VSS sg13_hv_nmos w=0.15u l=100u ng=1 as=0.05p ad=0.05p ps=1.0u pd=1.0u
 xmsu2 pb st su VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsu3 su ENA VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -17,14 +18,14 @@ xmn3 st nb VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 * Disable
 xmoff nb ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Static current for the amplifier's bias diode, 1 uA
+* Static current for the amplifier's bias diode, 0.8 uA
 xmstat ISTAT pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * RAIL-referenced mirror, 0.25 uA, for the ready comparator load and the soft-start
 xmnr prb nb VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmprd prb prb RAIL VIN sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Ready: replica tail and input device (10 mA current density), then a replica tree switch
+* Ready: replicas of the tail and an input device, then a replica tree switch
 xmrt rna pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrp rnd VREF rna rna sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrsw rnd RAIL rne VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

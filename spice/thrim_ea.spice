@@ -1,10 +1,10 @@
 * thrim_ea: folded-cascode error amplifier with adaptive bias and cascode compensation
 .subckt thrim_ea VIN VSS VREF FB SS VOUT GATE NBIAS
 
-* Currents below in units of I_d, the cascode branch current: 5 uA at 0.1 mA, about 95 uA at 10 mA.
+* Currents below in units of I_d, the cascode branch current: about 4 uA at 0.1 mA and 95 uA at 10 mA.
 * The cascodes carry four times the input devices' current, so gm_c/Cc stays above the loop's crossover
 * while the zero beta*gm1/Cc stays below it.
-* Bias diode carries I_d/4: the static 0.5 uA plus the sense replica's current
+* Bias diode carries I_d/4: the static 0.8 uA plus the sense replica's current
 xmnd NBIAS NBIAS VSS VSS sg13_hv_nmos w=12u l=2u ng=4 as=4.08p ad=4.08p ps=26u pd=26u
 
 * Adaptive bias filtered to about 160 kHz, so the sense path cannot add phase inside the loop's bandwidth

@@ -37,6 +37,6 @@ The deck now measures plain max and integ values of two helper nodes made by B s
 
 With the load on VOUT, gmin and source stepping both fail, and ngspice finds the operating point through its transient fallback in about 20 s. The result is the regulated state (VOUT 1.206 to 1.207 V at tt), with the logic held in reset and CLK low, so no latch is left undecided.
 
-## Open: overshoot after the step back to t = 0
+## Overshoot after the step back to t = 0
 
-At tt the bench prints error_pct = 1.67, above the 1.5% of the specification, and logic_errors = 0. Before the first step VOUT sits at 1.206 V with about 3 mV of clock ripple. The worst point is 1.220 V, 180 ns after TRIM returns to 00000. A run that saved the select lines showed what happens there. Only S4 and SB4 move, and the XOR glitches on G3 and G0 (up to 0.65 V) do not reach S3 or S0. S4 falls about 60 to 90 ns after the TRIM edge. fb then drops 8 to 9 mV below the value of its new tap and takes more than 100 ns to recover, so the loop drives VOUT 14 mV above its level before the steps. After the step down, VOUT first rises by about 3 mV before it falls to the lower target. Both kicks point to charge from the switching select lines reaching fb.
+At tt the bench first printed error_pct = 1.67, above the 1.5% of the specification, and logic_errors = 0. Most of it was the ladder's untrimmed ratio at t = 0 (0.58%, see the note on the ladder ratio); with that mended the bench prints 1.09% at tt. Before the first step VOUT sits at 1.206 V with about 3 mV of clock ripple. The worst point is 1.220 V, 180 ns after TRIM returns to 00000. A run that saved the select lines showed what happens there. Only S4 and SB4 move, and the XOR glitches on G3 and G0 (up to 0.65 V) do not reach S3 or S0. S4 falls about 60 to 90 ns after the TRIM edge. fb then drops 8 to 9 mV below the value of its new tap and takes more than 100 ns to recover, so the loop drives VOUT 14 mV above its level before the steps. After the step down, VOUT first rises by about 3 mV before it falls to the lower target. Both kicks point to charge from the switching select lines reaching fb.

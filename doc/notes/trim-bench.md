@@ -24,14 +24,12 @@ Note that ngspice starts every analysis from scratch, so a hint reaches a new an
 
 With `.option seed` in the deck, as the sign-off header has it, reset, alter, `option temp` and a reload with remcirc and source all keep the draw, while a deck without a seed draws anew on reset. The reload and alter cases are kept as a test in tests/test_ngspice.py. The bench also repeats the trim reading after its first reload and fails when it moved by more than 150 uV.
 
-## Other codes cannot be solved in most mismatch draws (open)
+## Other codes could not be solved in most mismatch draws
 
-With two mismatch samples at each VREF, five of the six runs failed at the check reading (t = +10, +9, +1, -6 and -7), each with "Transient op failed, timestep too small" and "trouble with node vout". On the nominal models a fresh load at t = +1 and at t = -4 fails the same way. Three other routes to the new code stopped as well:
+With two mismatch samples at each VREF, five of the six runs first failed at the check reading (t = +10, +9, +1, -6 and -7), each with "Transient op failed, timestep too small" and "trouble with node vout". Three causes were found.
 
-| Route | Where it stopped |
-|---|---|
-| Newton from the t = 0 solution, with all or only the analog nodes as .nodeset | transient fallback failed |
-| DC sweep of one TRIM pin, 50 mV and 12.5 mV steps | TRIM near 0.6 V, the XOR threshold |
-| Transient with a 1 us TRIM edge | TRIM = 0.57 V, before the gate output moved |
+- The load was an ideal current sink, which drags VOUT far below ground in Newton's first steps. The bench now loads VOUT with a resistor that draws the load current at 1.2 V, as the other benches do.
+- The TRIM pins were driven at vlogic from ideal sources, so during the transient operating point from zero the code gates had their inputs above their own rail (VOUT) while it started. The pins are now driven from VOUT, the rail of the core that drives them.
+- The 1e13 ohm shunt from every node to ground, which Newton from a hint needs, stopped the transient operating point at most nonzero codes. It is now part of the hint, so it is present only in a solve from a hint.
 
-The cause has not been found. The ladder alone, fed with the Gray select word of every t from -16 to 15, divides 1.2 V to within 0.01 % of 0.6/(1 + 0.0039 t), and thrim_code with thrim_trim on ideal supplies switches cleanly at t = +1. The trouble therefore lies in the closed loop, with the code gates supplied from VOUT. Until it is found, the bench fails at the check reading with ngspice's message, and only draws that trim to t = 0 or to some small codes (t = +2 in one draw) complete.
+The new code is no longer reached by a fresh start either. A transient from the trim condition's solution steps the TRIM pins with a 1 ns edge at 1 us, as the core's register would, and its end state at 40 us becomes the hint for the check reading. A slow edge had stopped where the code gates switch, and the fast one passes that point at once. With these changes the six runs at tt give an error after trim of 0.17 to 0.32%, and 0.33 to 3.9% before it.

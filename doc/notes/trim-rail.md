@@ -34,4 +34,4 @@ With a 2 pF reservoir, a select edge into 150 fF dipped RAIL by 0.35 V, and the 
 
 ## Open: operating point
 
-Without hints, the cell's operating point fails Newton's gmin and source stepping at tt and ss with VIN = 3.3 V (two of nine points: tt, ss and ff at 1.8, 3.3 and 3.6 V), and ngspice finds it with its transient operating point instead. An earlier sizing of the same circuit failed at five of the nine, so the outcome is fragile. In the regulator's loop bench at tt every operating point went the transient way. At tt and 3.3 V that result (RAIL 2.685 V) equals the DC sweep's. Nodesets on RAIL, nb, pb, pg, st, dn and y let Newton converge at seven of the nine points with one set of values (RAIL at the lower of VIN and 2.7 V, nb 0.6 V, pb RAIL - 0.85 V, pg VIN - 0.6 V, st 0, dn RAIL/2, y VIN - 0.76 V), and at the last two, ss at 3.3 and 3.6 V, with values near the ss solution. The regulator's benches carry no such hints for this cell yet.
+Without hints, the cell's operating point fails Newton's gmin and source stepping at tt and ss with VIN = 3.3 V (two of nine points: tt, ss and ff at 1.8, 3.3 and 3.6 V), and ngspice finds it with its transient operating point instead. An earlier sizing of the same circuit failed at five of the nine, so the outcome is fragile. In the regulator's loop bench at tt every operating point went the transient way. At tt and 3.3 V that result (RAIL 2.685 V) equals the DC sweep's. Nodesets on RAIL, nb, pb, pg, st, dn and y let Newton converge at seven of the nine points with one set of values (RAIL at the lower of VIN and 2.7 V, nb 0.6 V, pb RAIL - 0.85 V, pg VIN - 0.6 V, st 0, dn RAIL/2, y VIN - 0.76 V), and at the last two, ss at 3.3 and 3.6 V, with values near the ss solution. benches/rig.spice now carries these hints.
