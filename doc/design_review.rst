@@ -4,7 +4,7 @@ Design review
 The plan was reviewed by reading, against the specification and its locked limits, before any
 circuit was drawn. A second reading added two cases. Each finding below gives the failing case,
 its severity, the fix, and the test or run that covers it now. Figures come from
-``signoff sim signoff/thrim.toml BENCH --corner tt`` on the schematic unless a row says otherwise.
+``signoff run signoff/thrim.toml`` on the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -19,11 +19,11 @@ its severity, the fix, and the test or run that covers it now. Figures come from
      - Line and DC PSRR budgeted on loop gain leave about 34 dB and 25 mV at 1.8 V, 10 mA, slow and cold.
      - Serious
      - Amplifier gain and PSRR budgeted as beta*A_ea/(1 - a_g).
-     - Rows psrr_dc and line_1v8 at every corner (64.5 dB and 0.013% at slow_cold). The amplifier's own gain is printed by the loop bench as ea_gain_db (50 to 60 dB, short of the plan's 60 dB target).
+     - Rows psrr_dc and line_1v8 at every corner (worst 51.7 dB at fast_hot and 0.1 mA, and 0.011% at slow_cold). The amplifier's own gain is printed by the loop bench as ea_gain_db: 44 to 62 dB, and 54 dB at slow_cold and 10 mA, short of the plan's 60 dB target, while the rows that the target serves are met.
    * - R2
      - PSRR at 100 kHz and 0.1 mA at 14 to 19 dB without a gate-to-VIN capacitor.
      - Serious
-     - Not taken: the 5 pF gate-to-VIN capacitor raised the undershoot to 198 mV. Without it PSRR at 100 kHz is 25 dB at tt and 28 dB at slow_cold, 0.1 mA.
+     - Not taken: the 5 pF gate-to-VIN capacitor raised the undershoot to 198 mV. Without it PSRR at 100 kHz is 29.9 dB at tt, 31.6 dB at slow_cold and 30.0 dB at fast_hot.
      - Row psrr_100k at every corner. Binding on the extracted core, which is not drawn yet (pending).
    * - R3
      - One series injection at the gate reads about 39 dB where the loop gain is 0 dB.
@@ -34,12 +34,12 @@ its severity, the fix, and the test or run that covers it now. Figures come from
      - Separate adaptive devices shift the offset by 3 to 4 mV sigma between loads.
      - Serious
      - The sense current joins the static current in one bias diode, and every branch mirrors it.
-     - Row vout_trimmed with 10 mismatch seeds at 0.1, 1 and 10 mA.
+     - Row vout_trimmed with 10 mismatch seeds, swept over 0.1, 1 and 10 mA (worst 0.64% at slow_cold).
    * - R5
      - A gate slewing evenly over the 1 us edge leaves 1.5 to 2 nC missing.
      - Serious
      - Cascode compensation moves the gate with VOUT (Cc about twice the gate's capacitance at 0.1 mA), the adaptive tail follows within the edge.
-     - Rows undershoot and overshoot at every corner (121 and 34 mV at tt). Binding on the extracted core (pending).
+     - Rows undershoot and overshoot at every corner (worst 134 and 37 mV at fast_hot). Binding on the extracted core (pending).
    * - R6
      - Gates see 3.6 V at the top of the VIN range.
      - Serious
@@ -49,7 +49,7 @@ its severity, the fix, and the test or run that covers it now. Figures come from
      - A 1 ms VIN ramp leaves FB floating at sf and -40 C.
      - Serious
      - Ready detector with replicas of the input pair and a tree switch; it holds the gate at VIN and the soft-start at ground until both conduct.
-     - Start-up rows with the 10 us ramp. The 1 ms ramp and the release voltage are not run yet (pending).
+     - Start-up rows with the 10 us ramp, and the own row ready_release (1.59 V at slow_cold). The 1 ms ramps are not run yet (pending).
    * - R8
      - The model choosing its own code lands one step off at one corner in three.
      - Serious
@@ -59,7 +59,7 @@ its severity, the fix, and the test or run that covers it now. Figures come from
      - A binary tree passes distant taps while its select lines skew.
      - Serious
      - Gray select word, tree wired in Gray order, all zeros at the middle tap.
-     - The run bench steps t across 0 and -1 with the logic running (1.09% at tt); tests of the Gray helpers in tests/test_trim.py.
+     - The run bench steps t across 0 and -1 with the logic running (worst 1.37% at fast_hot); tests of the Gray helpers in tests/test_trim.py.
    * - R10
      - Flip-flops in the trim path cost CI about two hours of transients.
      - Serious

@@ -46,11 +46,29 @@ Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` write
 
 ## Results
 
-The figures below are from `signoff sim signoff/thrim.toml BENCH --corner CORNER`, simulated on the schematic with estimated wire loads. No layout is drawn yet, so no figure is from an extracted layout, and the model does not exist yet. The whole table at every corner is written by `signoff run` to build/signoff/thrim/spec/table.md.
+The figures below are from one `signoff run signoff/thrim.toml` on this revision (SIGNOFF OPEN), simulated on the schematic with estimated wire loads; each is the worst over the row's loads, VREF values and seeds at that corner. No layout is drawn yet, so no figure is from an extracted layout, and the model does not exist yet. The whole table at every corner is written by `signoff run` to build/signoff/thrim/spec/table.md.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| vout_trimmed: error after trim, 10 seeds, VREF ±3% | at most 1.5% | 0.53% | 0.64% | 0.50% | schematic |
+| regulate_typical, regulate: error while the logic runs, middle code | at most 1.5% | 1.13% | 0.21% | 1.37% | schematic |
+| logic_supplied: wrong logic cycles | 0 | 0 | 0 | 0 | schematic |
+| psrr_dc at 0.1 and 10 mA | at least 50 dB | 63.5 dB | 66.1 dB | 51.7 dB | schematic (binding on the extracted core) |
+| psrr_100k at 0.1 and 10 mA | at least 20 dB | 29.9 dB | 31.6 dB | 30.0 dB | schematic (binding on the extracted core) |
+| psrr_1m (stretch) | at least 30 dB | 20.0 dB | 18.0 dB | 21.1 dB | schematic, missed |
+| undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 112 mV | 106 mV | 134 mV | schematic (binding on the extracted core) |
+| overshoot, 10 to 0.1 mA in 1 us | at most 150 mV | 28 mV | 24 mV | 37 mV | schematic (binding on the extracted core) |
+| line_1v8: VOUT at 1.8 V against 3.3 V, 10 mA | at most 0.5% | 0.010% | 0.011% | 0.001% | schematic |
+| phase_margin at 0.1 and 10 mA | at least 45 deg | 50.9 deg | 49.7 deg | 53.4 deg | schematic |
+| phase_margin_mid at 1 mA | at least 45 deg | 50.6 deg | 49.2 deg | 54.0 deg | schematic |
+| startup_settle, 10 us VIN ramp | at most 50 us | 14.8 us | 27.4 us | 10.7 us | schematic |
+| startup_peak | at most 1.32 V | 1.201 V | 1.201 V | 1.202 V | schematic |
+| bias_startup | at most 20 us | 7.5 us | 9.8 us | 7.5 us | schematic |
+| iq at 3.3 V, 0.1 mA | at most 50 uA | 18.3 uA | | | schematic |
+| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | at most 100 uVrms | 71.9 uVrms | 61.4 uVrms | 82.6 uVrms | schematic |
+| ready_release (own row) | at most 1.75 V | 1.30 V | 1.59 V | 1.15 V | schematic |
+| model_agreement | at most 3 mV | | | | not built |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | not built |
 
 Rows that miss, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
