@@ -144,11 +144,10 @@ def write_deck(run_dir, hint):
 class Bench:
     """The deck in one ngspice session, reloaded only to change its .nodeset hint."""
 
-    def __init__(self, session, deck, hint, vlogic):
+    def __init__(self, session, deck, hint):
         self.session = session
         self.deck = deck
         self.hint = hint
-        self.vlogic = vlogic
         self.temp = 27
         self.code = 0
         self.retries = 0
@@ -178,8 +177,7 @@ class Bench:
         lines = ngspice.nodesets(nodes.read_text())
         # Nodes held only by off devices (unselected tree branches, the PUB clamp) leave
         # Newton's matrix near singular, so a solve from a hint gives every node 1e13 ohm to
-        # ground, which moves VOUT by a few microvolts. The transient fallback from zero runs
-        # without it, because with it that start-up stopped at most nonzero codes.
+        # ground, which moves VOUT by a few microvolts. The power-up from zero runs without it.
         return f"* Node voltages {label}\n.option rshunt=1e13\n" + "\n".join(lines) + "\n"
 
     def vout(self, where):
@@ -311,14 +309,13 @@ def worst_error(bench, code, home, home_v):
 def run():
     started = time.monotonic()
     run_dir = Path(environment("SIGNOFF_DIR"))
-    vlogic = float(environment("SIGNOFF_VLOGIC"))
     hint = run_dir / "hint.spice"
     hint.write_text(NO_HINT)
     deck = write_deck(run_dir, hint)
 
     session = ngspice.Session(init=Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit")
     session.command("set numdgt=10")
-    bench = Bench(session, deck, hint, vlogic)
+    bench = Bench(session, deck, hint)
     bench.load()
 
     # Production trim at 27 C, 3.3 V and 1 mA, after a power-up like the part's own
