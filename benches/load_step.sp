@@ -5,8 +5,9 @@ Thrim load step 0.1 to 10 mA and back, 1 us edges
 vin vin 0 dc {vdd}
 xrig vin vout gate gate rig
 vstep step 0 pwl(0 0.1m 20u 0.1m 21u 10m 40u 10m 41u 0.1m)
-* Load conductance steps between the 0.1 mA and 10 mA values at 1.2 V
-bload vout 0 i=v(vout)*v(step)/1.2
+* The load draws the stepped current exactly while VOUT is above 1 V, and falls off below it
+* only so that Newton's first steps cannot drag VOUT below ground
+bload vout 0 i=v(step)*min(max(v(vout),0),1)
 
 .control
 save v(vout)
