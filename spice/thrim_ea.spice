@@ -44,6 +44,7 @@ xmvcn vcn vcn VSS VSS sg13_hv_nmos w=1u l=1.6u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmnvcp vcp nbf VSS VSS sg13_hv_nmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=13u pd=13u
 xmvcp vcp vcp VIN VIN sg13_hv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* Cascode compensation from VOUT into the folding node, 7 pF, about twice the gate's capacitance at 0.1 mA
-xcc VOUT fbo cap_cmim w=68.3u l=68.3u
+* Cascode compensation from VOUT into the folding node, 7 pF, about twice the gate's capacitance at 0.1 mA.
+* The top plate (first terminal) is fbo, so the bottom plate and its substrate capacitance hang on VOUT
+xcc fbo VOUT cap_cmim w=68.3u l=68.3u
 .ends thrim_ea
