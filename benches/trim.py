@@ -234,16 +234,25 @@ class Bench:
         same_branch(result[0][2], expected, where)
         return result
 
+    def transient(self, text, where):
+        """Run a transient. Its initial operating point may come from ngspice's transient op,
+        because the configuration's init line ramps the supplies there; that is the state the
+        transient starts from anyway, so only other problems fail it."""
+        try:
+            self.session.command(text)
+        except ngspice.FallbackError as error:
+            if error.others:
+                raise ngspice.NgspiceError(f"{where}: {error}") from None
+        except ngspice.NgspiceError as error:
+            raise ngspice.NgspiceError(f"{where}: {error}") from None
+
     def power_up(self):
         """Ramp VIN from 0 in 10 us and let the soft-start finish, then solve the operating point
         from where the transient ends. ngspice's own transient operating point starts with VIN
         already up and stopped in some mismatch draws at slow_cold."""
         vin = PATH[0][0]
         self.session.command(f"alter @vin[pwl] = [ 0 0 {RAMP!r} {vin!r} ]")
-        try:
-            self.session.command(f"tran {STEP_DT!r} {POWER_UP_END!r}")
-        except ngspice.NgspiceError as error:
-            raise ngspice.NgspiceError(f"power-up: {error}") from None
+        self.transient(f"tran {STEP_DT!r} {POWER_UP_END!r}", "power-up")
         self.load(self.solution("after power-up"))
 
     def move_code(self, code):
@@ -256,10 +265,7 @@ class Bench:
         where = f"step from t {self.code:+d} to t {code:+d}"
         for bit, old, new in zip(range(4, -1, -1), trim.trim_bits(self.code), trim.trim_bits(code)):
             self.session.command(f"alter @vlevel{bit}[pwl] = [ 0 {old} {STEP_AT!r} {old} {STEP_AT + 1e-9!r} {new} ]")
-        try:
-            self.session.command(f"tran {STEP_DT!r} {STEP_END!r}")
-        except ngspice.NgspiceError as error:
-            raise ngspice.NgspiceError(f"{where}: {error}") from None
+        self.transient(f"tran {STEP_DT!r} {STEP_END!r}", where)
         self.code = code
         self.load(self.solution(f"after the {where}"))
 
@@ -285,6 +291,21 @@ def same_branch(vout, expected, where):
     if abs(vout - expected) > REPEAT_LIMIT_V:
         raise RuntimeError(f"{where}: the sweep starts at {vout:.6f} V, not at {expected:.6f} V "
                            "as the continuation that led here, so it left the powered-up state")
+
+
+def newton_first(init_text):
+    """The init file's optran line with Newton, gmin and source stepping switched back on.
+
+    With its first three flags at 0, ngspice goes straight to the transient operating point,
+    whose end state is not a DC solution; the readings must be Newton solutions, so the
+    transient op stays only as the fallback that the bench already handles."""
+    for line in init_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "optran":
+            if len(words) != 7:
+                raise RuntimeError(f"unexpected optran line {line.strip()!r}")
+            return " ".join(["optran", "1", "1", "1"] + words[4:])
+    return None
 
 
 def worst_error(bench, code, home, home_v):
@@ -313,8 +334,12 @@ def run():
     hint.write_text(NO_HINT)
     deck = write_deck(run_dir, hint)
 
-    session = ngspice.Session(init=Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit")
+    init = Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit"
+    session = ngspice.Session(init=init)
     session.command("set numdgt=10")
+    newton = newton_first(init.read_text())
+    if newton:
+        session.command(newton)
     bench = Bench(session, deck, hint)
     bench.load()
 

@@ -12,7 +12,11 @@ class NgspiceError(RuntimeError):
 
 class FallbackError(NgspiceError):
     """The operating point was reached only through ngspice's transient op; the
-    circuit holds that op's end state."""
+    circuit holds that op's end state. others lists the problems besides the fallback."""
+
+    def __init__(self, message, others=()):
+        super().__init__(message)
+        self.others = list(others)
 
 
 # Lowercase fragments of output lines that void a command
@@ -189,7 +193,8 @@ class Session:
         lines = self.log[start:]
         bad = list(dict.fromkeys(problems(lines)))
         if fell_back(lines):
-            raise FallbackError(f"{text}: " + "; ".join(bad))
+            others = [line for line in bad if "transient op" not in line.lower()]
+            raise FallbackError(f"{text}: " + "; ".join(bad), others)
         if status != 0 or self._exited is not None or bad:
             raise NgspiceError(f"{text}: " + ("; ".join(bad) or f"status {status}"))
         return lines
