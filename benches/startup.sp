@@ -10,10 +10,15 @@ rload vout 0 {1.2/0.1m}
 save v(vout)
 tran 10n 100u
 meas tran final avg v(vout) from=95u to=100u
-let outside = abs(v(vout) - final) gt 0.01 * final
-meas tran settle when outside=0.5 fall=last
 meas tran peak_v max v(vout)
+
+* Settled means within 1% of the final value and within 1% of 1.200 V, so a start-up that
+* ends in a wrong state reads the whole run as its settling time
+let outside = (abs(v(vout) - final) gt 0.01 * final) + (abs(v(vout) - 1.2) gt 0.012)
+let late = (outside gt 0) * time
+meas tran settle max late
 let settle_us = 1e6 * settle
-print settle_us peak_v
+let final_error_pct = 100 * abs(final - 1.2) / 1.2
+print settle_us peak_v final_error_pct
 .endc
 .end
