@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all generated gmid ladder test stress run signoff pending check clean
+.PHONY: all generated gmid ladder test stress crossings run signoff pending check clean
 
 all: generated
 
@@ -20,6 +20,11 @@ test:
 
 stress:
 	$(PYTHON) tools/stress.py
+
+# Outside CI: the short benches at the crossings of process, passives, temperature and VIN,
+# and the slow VIN ramps; writes doc/crossings.md
+crossings:
+	$(PYTHON) tools/crossings.py -j 2
 
 # The main job: the regulator powers the clocked logic at typical
 run:

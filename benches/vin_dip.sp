@@ -1,0 +1,17 @@
+Thrim VIN dip: up from 0 in 10 us, then down to 1.0 V and back in 20 us edges, at 1 mA
+.include spice/thrim.spice
+.include benches/rig.spice
+
+vin vin 0 pwl(0 0 10u {vdd} 60u {vdd} 80u 1.0 100u 1.0 120u {vdd})
+xrig vin vout gate gate rig
+rload vout 0 {1.2/1m}
+
+.control
+save v(vin) v(vout)
+tran 10n 180u
+meas tran peak_v max v(vout) from=60u to=180u
+meas tran low_v min v(vout) from=60u to=120u
+meas tran final_v avg v(vout) from=170u to=180u
+print peak_v low_v final_v
+.endc
+.end
