@@ -2,4 +2,15 @@
 
 The own stress check (make stress, at ff 105 C and VIN = 3.6 V) first found the gate pull-up with 3.77 V across its oxide. The three-diode clamp meant to hold PUB at VIN - 3 V was overpowered by its pull-down (W = 1 um, L = 4 um), and PUB fell to 0.09 V. The pull-down now has a cascode on RAIL and a 0.15 um by 40 um device that passes about 1 uA, so PUB stays at 1.03 V (2.57 V below VIN). A floating node between the two devices then jumped by several volts on hold's edge in the transient, and a small cap_cmim on it keeps it still.
 
-Three devices are still above 3.3 V while EN is low: the beta multiplier's xmp2 and xmn2 (3.45 V) and the sense replica (3.39 V). With the bias off, every PMOS mirror gate floats to within 0.15 V of VIN while its drain rests at 0 V. NMOS cascodes on RAIL did not help, because they conduct once their source is at 0 V, and they were taken out again. These stand in signoff/pending until the disabled state keeps the mirror drains up.
+Three devices were then still above 3.3 V while EN was low: the beta multiplier's xmp2 and xmn2 (3.45 V) and the sense replica xmsense (3.39 V). With the bias off, pb and every PMOS mirror gate on it floated to within 0.15 V of VIN, while nb was held at 0 V and the amplifier's bias diode (SENSE) rested near 0.2 V. NMOS cascodes on RAIL did not help, because they conduct once their source is at 0 V.
+
+The disabled state now keeps pb a threshold below VIN. A 0.15 um by 100 um NMOS (xmoffp in thrim_bias) from pb to VSS, gated by ENB, draws a small current through the PMOS diode xmp1 while EN is low, and is off while EN is high. xmoff still holds nb at 0 V, so the beta multiplier cannot run. The mirrors on pb pass copies of that current, which lifts SENSE through xmstat and the amplifier's bias diode. The amplifier's outputs cannot overcome the gate pull-up, so the pass device stays off.
+
+| Device | Gate-drain while disabled, before | After |
+|---|---|---|
+| xbias.xmp2 | 3.45 V | 3.11 V |
+| xbias.xmn2 | 3.45 V | 3.11 V |
+| xpass.xmsense | 3.39 V | 3.18 V |
+| xbias.xmoffp (new) | | 2.90 V |
+
+The figures are from `make stress` (ff, 105 C, VIN 3.6 V, schematic). The worst gate-drain voltage of any device other than the disabled pass device is now 3.18 V (xmsense and xtrim.xmbt). The price is the disabled supply current, which rose from 1.9 uA to 7.0 uA in the same bench between 90 and 110 us (EN low), with 1.05 mA drawn while enabled at 1 mA. No power-down current is specified yet.
