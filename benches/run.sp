@@ -2,12 +2,14 @@ Thrim main function: the regulator powers clocked logic while the trim steps acr
 .include spice/thrim.spice
 .include benches/load_logic.spice
 
-* The clock starts at 100 ns; errors are measured from tlogic, after VOUT has taken up the logic's current.
-* The logic clocks for 1.1 us only, because every clock cycle costs over a second of CPU time.
-.param tclk=20n tlogic=0.35u tstep1=0.5u tstep2=0.8u tsettle=0.3u tend=1.2u
+* VIN ramps from 0 in 10 us and the regulator starts up on its own, with the logic in reset and
+* the clock stopped. The clock starts at tclk0 and the error is judged from that first edge to the
+* end. Each trim step gets tsettle before VOUT is held to its new target. The clock runs at 20 MHz
+* rather than the core's 50 MHz to bound the CPU time, since every clock cycle costs about a second.
+.param tclk=50n tclk0=40u tstep1={tclk0+1.5u} tstep2={tclk0+3.1u} tsettle=0.8u tend={tclk0+4.7u}
 
 * Supply, reference through 10 kohm, enable through 1 kohm
-vin vin 0 {vdd}
+vin vin 0 pwl(0 0 10u {vdd})
 vbandgap bandgap 0 {vref}
 rbandgap bandgap vref 10k
 ren vin en 1k
@@ -25,29 +27,33 @@ xdut vin 0 vout vref en trim4 trim3 trim2 trim1 trim0 thrim
 * Output: core decoupling, a resistor that draws 10 mA at 1.2 V, and the clocked logic
 xcout vout 0 cap_cmim w=800u l=833.3u
 rload vout 0 {1.2/10m}
-vclk clock 0 pulse(0 {vlogic} 100n 150p 150p {tclk/2-150p} {tclk})
+vclk clock 0 pulse(0 {vlogic} {tclk0} 150p 150p {tclk/2-150p} {tclk})
 rclk clock clk 100
 * Reset rises while CLK is low, 5 ns before a rising edge, as the checker expects
-vrst reset 0 pwl(0 0 195n 0 {195n+200p} {vlogic})
+vrst reset 0 pwl(0 0 {tclk0+2*tclk-5n} 0 {tclk0+2*tclk-5n+200p} {vlogic})
 rrst reset rst_n 1k
 xload vout 0 clk rst_n err thrim_load
 
-* Deviation in percent from 1.200 V at t = 0. While the trim steps and settles, VOUT may lie
-* anywhere between the targets of t = 0 and t = -1, so the lower bound drops by 0.39% meanwhile.
-vbound bound 0 pwl(0 1.2 {tstep1} 1.2 {tstep1+1p} {1.2*(1-0.0039)} {tstep2+tsettle} {1.2*(1-0.0039)} {tstep2+tsettle+1p} 1.2)
-bdeviation deviation 0 v=100*max(v(vout) - 1.2, v(bound) - v(vout))/1.2
-.meas tran error_pct max v(deviation) from={tlogic} to={tend}
+* Deviation in percent from the target of the applied code, 1.200 V at t = 0 and 0.39% lower at
+* t = -1. For tsettle after each step VOUT may lie anywhere between the two targets, and any
+* excursion beyond them counts.
+.param vlow={1.2*(1-0.0039)}
+vupper upper 0 pwl(0 1.2 {tstep1+tsettle} 1.2 {tstep1+tsettle+1p} {vlow} {tstep2} {vlow} {tstep2+1p} 1.2)
+vlower lower 0 pwl(0 1.2 {tstep1} 1.2 {tstep1+1p} {vlow} {tstep2+tsettle} {vlow} {tstep2+tsettle+1p} 1.2)
+bdeviation deviation 0 v=100*max(v(vout) - v(upper), v(lower) - v(vout))/1.2
+.meas tran error_pct max v(deviation) from={tclk0} to={tend}
 
 * ERR is 1 V for one clock period per wrong step, so its integral over tclk counts them
 bwrong wrong 0 v=v(err)/{tclk}
-.meas tran logic_errors integ v(wrong) from=205n to={tend}
+.meas tran logic_errors integ v(wrong) from={tclk0+2*tclk+5n} to={tend}
 
 .save v(vout) v(err) v(deviation) v(wrong)
-.tran 2n {tend}
+.tran 2n {tend} 0 5n
 
 .control
-* The XSPICE checker only observes, so keep the analog step control that the other benches use
-set xtrtol=7
+* The power-up is part of the transient, because ngspice's transient operating point ends with
+* every node at 0 V once the XSPICE checker is in the circuit. XSPICE's own step control stays
+* on (trtol 1): with trtol 7 the run stopped at clock edges near 40 and 63 us.
 run
 * Leave at once, because batch mode would run the analysis a second time at exit
 quit

@@ -40,3 +40,22 @@ With the load on VOUT, gmin and source stepping both fail, and ngspice finds the
 ## Overshoot after the step back to t = 0
 
 At tt the bench first printed error_pct = 1.67, above the 1.5% of the specification, and logic_errors = 0. Most of it was the ladder's untrimmed ratio at t = 0 (0.58%, see the note on the ladder ratio); with that mended the bench prints 1.09% at tt. Before the first step VOUT sits at 1.206 V with about 3 mV of clock ripple. The worst point is 1.220 V, 180 ns after TRIM returns to 00000. A run that saved the select lines showed what happens there. Only S4 and SB4 move, and the XOR glitches on G3 and G0 (up to 0.65 V) do not reach S3 or S0. S4 falls about 60 to 90 ns after the TRIM edge. fb then drops 8 to 9 mV below the value of its new tap and takes more than 100 ns to recover, so the loop drives VOUT 14 mV above its level before the steps. After the step down, VOUT first rises by about 3 mV before it falls to the lower target. Both kicks point to charge from the switching select lines reaching fb.
+
+## A bench that could pass falsely
+
+The review of the first cut found three ways in which this bench could pass a regulator that misbehaves. It judged the error from 0.35 us, so the dip when the logic starts (0.96% at tt) was never seen. Its 300 ns windows after each trim step were shorter than the loop's settling at slow_cold, where VOUT had not reached the t = -1 target 0.8 us after the step. And at ff, 105 C, 1.8 V it stopped at the first trim step. Its lower bound also stayed one step low for the whole time at t = -1, so VOUT could sit at the t = 0 target there without error.
+
+The bench now works as follows.
+
+| Phase | Time | Limit on VOUT |
+|---|---|---|
+| Power-up, logic in reset, clock stopped | 0 to 40 us | not judged |
+| Logic running at t = 0 | 40 to 41.5 us | 1.200 V |
+| Step to t = -1, settling | 41.5 to 42.3 us | between 1.200 V and 1.1953 V |
+| t = -1 | 42.3 to 43.1 us | 1.1953 V |
+| Step back to t = 0, settling | 43.1 to 43.9 us | between 1.1953 V and 1.200 V |
+| t = 0 | 43.9 to 44.7 us | 1.200 V |
+
+error_pct is the largest distance of VOUT from its limit, in percent of 1.2 V, from the first clock edge to the end. During a settling window VOUT may lie anywhere between the two targets, but an overshoot beyond either counts in full. The clock runs at 20 MHz instead of 50 MHz, so the 4.7 us of logic cost 94 cycles.
+
+Two things in ngspice shaped this. With the XSPICE checker in the circuit, the configuration's transient operating point, which ramps the supplies, ends with every node at 0 V: the run started from a dead regulator and read error_pct = 100. Without the checker the same deck starts at VOUT = 1.2001 V at tt. Newton from the rig's hints and gmin and source stepping all fail for this deck, and a transient operating point with VIN already up stopped with a time step too small at slow_cold. The bench therefore ramps VIN from 0 in 10 us itself and lets the regulator start as the part would. Its transient then ran into a second problem: with trtol set back to 7 for the XSPICE devices, runs stopped with "timestep too small, cause unrecorded" at a clock edge (63.05 us at tt, 40.15 and 40.76 us at slow_cold), at different edges for small shifts of the clock. With XSPICE's own trtol of 1 the slow_cold run completed. The price is CPU time, about 9 minutes at slow_cold, so the bench is allowed 20 minutes.
