@@ -49,3 +49,10 @@ def test_every_run_names_rows_that_exist():
         for figure, row in job.rows.items():
             assert figure in job.figures
             assert row in rows, row
+
+
+def test_figures_from_another_plot_and_error_names():
+    text = "op2.deviation_pct = 1.0967960591e-02\nfinal_error_pct = 4.5e-02\n"
+    assert crossings.figures_of(text) == {"deviation_pct": 0.010967960591, "final_error_pct": 0.045}
+    assert not crossings.FATAL.search("final_error_pct = 4.5e-02")
+    assert crossings.FATAL.search("Error: measure  final_v  find(AT) : out of interval")

@@ -22,9 +22,10 @@ STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # Lines of ngspice output that void a run
-FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|error|singular matrix|"
+FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|\berror\b|singular matrix|"
                    r"iteration limit|cannot recover|measure .* failed|failed to", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+# A vector printed from another plot carries the plot's name (op2.deviation_pct)
+FIGURE = re.compile(r"^\s*(?:\w+\.)*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 
 class CrossingError(Exception):
