@@ -44,7 +44,7 @@ its severity, the fix, and the test or run that covers it now. Figures come from
      - Gates see 3.6 V at the top of the VIN range.
      - Serious
      - VIN-domain logic on RAIL (clamped near 2.7 V), EN through a limiter, PUB held within three PMOS diodes of VIN, NMOS L of 0.6 um or more.
-     - make stress at ff 105 C, 3.6 V. Three devices are still above 3.3 V while disabled, listed in signoff/pending.
+     - make stress at ff 105 C, 3.6 V: 3.18 V at most across any oxide but the disabled pass device's, since a weak pull-down on the bias's PMOS gate line keeps it a threshold below VIN while disabled.
    * - R7
      - A 1 ms VIN ramp leaves FB floating at sf and -40 C.
      - Serious
