@@ -59,7 +59,7 @@ its severity, the fix, and the test or run that covers it now. Figures come from
      - A binary tree passes distant taps while its select lines skew.
      - Serious
      - Gray select word, tree wired in Gray order, all zeros at the middle tap.
-     - The run bench steps t across 0 and -1 with the logic running (worst 1.37% at fast_hot); tests of the Gray helpers in tests/test_trim.py.
+     - The run bench steps t across 0 and -1 with the logic running and holds VOUT to the applied code's target after 0.8 us of settling: 1.33% at tt, 0.61% at slow_cold, 0.68% at fast_hot_1v8 and 1.60% at fast_hot, where the overshoot after the step back to t = 0 misses 1.5% (pending); tests of the Gray helpers in tests/test_trim.py.
    * - R10
      - Flip-flops in the trim path cost CI about two hours of transients.
      - Serious
@@ -85,3 +85,23 @@ its severity, the fix, and the test or run that covers it now. Figures come from
      - Serious
      - psrr and load_step run in the core's own analog configuration with the extracted core in place.
      - Not built yet: the drawn core. Until then these rows stand in signoff/pending under their own keys.
+   * - F5
+     - The run bench judged from 0.35 us, gave each trim step 300 ns, and stopped at the first step at ff, 105 C, 1.8 V.
+     - Serious
+     - Judged from the first clock edge against the applied code's target, 0.8 us of settling after each step, power-up inside the transient.
+     - Rows regulate_typical, regulate and logic_supplied at the four corners (figures under R9).
+   * - F6
+     - 1 ms VIN ramps stop with a time step too small; R7 is unproven.
+     - Serious
+     - Not mended: the stops follow latch flips of the ready detector and the rail start-up on a slow ramp (note on slow VIN ramps).
+     - make crossings (doc/crossings.md). The falling ramp of the CI ready bench completes at every corner: rows ready_hold and ready_hysteresis.
+   * - F7
+     - The operating point fails away from the three corners with the unramped transient op.
+     - Serious
+     - Ramped transient op in the configuration; the trim bench tries Newton first, the run bench powers up inside its transient.
+     - Every bench but load_step and loop at fast_hot_1v8 and slow_cold; make crossings at twelve crossings.
+   * - F9
+     - The start-up bench judged settling against its own final value.
+     - Minor
+     - Settled means within 1% of the final value and of 1.200 V.
+     - Row startup_settle (27.4 us at slow_cold).

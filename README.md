@@ -79,6 +79,7 @@ On a fresh machine of the project's kind (IHP SG13G2 in $PDK_ROOT, ngspice and s
 ```
 make run          # the main job: the regulator powers the clocked logic at typical
 bash .ci/run      # installs what the checks use, then runs make check: tests, own checks and sign-off
+make crossings    # outside CI: short benches at process, passive, temperature and VIN crossings, and slow VIN ramps; writes doc/crossings.md
 ```
 
 `make check` rebuilds the generated netlist and compares it with the committed one, runs the tests in tests/, runs the own stress check (`make stress`), runs `signoff run` on signoff/thrim.toml and prints signoff/pending.
