@@ -16,3 +16,16 @@ Including the kit's whole sg13g2_stdcell netlist made ngspice reject the rig's .
 | Loop, stability | loop at 1 mA | phase_margin_mid |
 
 The run bench is left out, since it takes 5 to 10 minutes a corner.
+
+## Results
+
+The first run (`python3 tools/crossings.py -j 1`, 82 runs, doc/crossings.md) found every bench working at all twelve crossings, including fs at 105 C and 1.8 V, where the first cut's operating point ended in NaN. The ready and line benches set VIN themselves, so their figures repeat between the 1.8 V and 3.6 V crossings. Every row was met except the ready detector's at the hot crossings.
+
+| Crossing | Hold margin (ready_hold, at least 0) | Hysteresis (ready_hysteresis, at least 20 mV) |
+|---|---|---|
+| ff 105 C, typical passives | -0.233 V | 157 mV |
+| ff 105 C, wcs passives | -0.251 V | 165 mV |
+| sf 105 C | -0.157 V | 16.7 mV |
+| fs 105 C | -0.151 V | 159 mV |
+
+At the cold crossings the margin is +4 mV. Every 1 ms ramp stopped early, as described in the note on slow VIN ramps, and every dip to 1.0 V completed with VOUT at most 1.204 V. Both misses stand in signoff/pending.

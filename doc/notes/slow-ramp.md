@@ -10,8 +10,11 @@ The runs below were made with tools/crossings.py's decks (the configuration's op
 |---|---|---|
 | ss, -40 C, 1.8 V, wcs | 0.406 ms, VIN 0.73 V | RAIL has just reached VIN, the core's bias starts and hold flips |
 | ff, 105 C, 3.6 V, bcs | 0.315 ms, VIN 1.13 V | the ready latch flips to release |
+| sf, -40 C, 1.8 V | 0.364 ms, VIN 0.66 V | not examined |
+| sf, -40 C, 3.6 V | 0.190 ms, VIN 0.68 V | not examined |
+| tt, 27 C, 3.3 V | 0.187 ms, VIN 0.62 V | not examined |
 
-Every stop reads "timestep too small, trouble with node xcode.xbuf4.net1". That node is not the cause. It is simply the first node of the matrix: with thrim_code replaced by five resistors, the same run stops at the same time and names g4, the next first node. A gmin of 1e-10 S, abstol, vntol, reltol, trap, a maximum order of 2, KLU, 200 iterations a step and a 100 ns maximum step all left the stop where it was.
+Every stop reads "timestep too small, trouble with node xcode.xbuf4.net1". That node is not the cause. It is simply the first node of the matrix: with thrim_code replaced by five resistors, the same run stops at the same time and names g4, the next first node. At fast_hot, a gmin of 1e-10 S, a tighter abstol or vntol, a looser reltol, a maximum order of 1 or 2, KLU, 200 iterations a step and a 100 ns maximum step all left the stop within 1 us of where it was, and so did trapezoidal integration at slow_cold.
 
 What moves it are high-impedance nodes of the bias and the trim cell:
 - At slow_cold, thrim_trim's start-up node st is left floating once RAIL has reached VIN. Its pull-up (xmbk) is off because RAIL is at VIN, and its pull-down (xmsb) is off because the trim cell's reference does not run below about 1 V at ss and -40 C. A 10 Gohm shunt on st alone carries the run past 0.73 V, while the same shunt on every node of thrim_code, thrim_ladder or the level shifters does not.
@@ -19,7 +22,7 @@ What moves it are high-impedance nodes of the bias and the trim cell:
 
 With the 10 Gohm shunt on st, the slow_cold ramp stops again at 0.608 ms (VIN 1.10 V). Shunts of 100 Mohm on every node (ngspice's rshunt) carry the fast_hot ramp past the release, but VOUT then settles at 1.48 V, which no tap of the ladder can give, so that run shows the shunts and not the regulator: 10 nA per volt is comparable to the start-up, pull-up and reference currents of the bias and the rail.
 
-The pattern is that each stop falls on a flip of a regenerative stage (the rail start-up, the bias start-up, the ready latch) that happens while everything around it is quasi-static. On a 10 us or 50 us ramp the same flips pass. In the failed steps the r3_cmc model of the ladder's rppd resistors warns that a node is beyond its vmax, whose default is 9.9e9 V, so the Newton iterations at the flip diverge, and the run never recovers from them however small the step. We did not find a setting that carries the runs without loading the circuit, so the runs are left failing in the crossing report rather than made to pass with shunts.
+The pattern is that each stop falls on a flip of a regenerative stage (the rail start-up, the bias start-up, the ready latch) that happens while everything around it is quasi-static. On a 10 us or 50 us ramp the same flips pass, and so do the 20 us edges of the dip to 1.0 V, which completes at all five corners with VOUT at most 1.204 V (doc/crossings.md). A 200 us ramp at fast_hot already stopped, at 0.85 V. In the failed steps the r3_cmc model of the ladder's rppd resistors warns that a node is beyond its vmax, whose default is 9.9e9 V, so the Newton iterations at the flip diverge, and the run never recovers from them however small the step. We did not find a setting that carries the runs without loading the circuit, so the runs are left failing in the crossing report rather than made to pass with shunts.
 
 ## The ready detector on the way down
 
