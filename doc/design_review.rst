@@ -49,7 +49,7 @@ its severity, the fix, and the test or run that covers it now. Figures come from
      - A 1 ms VIN ramp leaves FB floating at sf and -40 C.
      - Serious
      - Ready detector with replicas of the input pair and a tree switch; it holds the gate at VIN and the soft-start at ground until both conduct.
-     - Start-up rows with the 10 us ramp, and the own row ready_release (1.59 V at slow_cold). The 1 ms ramps are not run yet (pending).
+     - Start-up rows with the 10 us ramp, and the own rows ready_release (1.59 V at slow_cold), ready_hold and ready_hysteresis. The 1 ms ramps of make crossings stop with a time step too small before the release (pending); the dip to 1.0 V and back completes with VOUT at most 1.204 V.
    * - R8
      - The model choosing its own code lands one step off at one corner in three.
      - Serious
