@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all generated gmid ladder test stress run signoff pending check clean
+.PHONY: all generated gmid ladder headroom test stress run signoff pending check clean
 
 all: generated
 
@@ -14,6 +14,10 @@ ladder:
 
 gmid:
 	$(PYTHON) design/gmid/gmid.py
+
+# Vds - Vdsat of the amplifier's devices at the four corners and three loads, on the schematic
+headroom:
+	$(SIGNOFF) sim design/amplifier/headroom.toml headroom --schematic --corner tt,slow_cold,fast_hot,fast_hot_1v8 --at iload=1e-4,1e-3,1e-2 -j 2
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -315,6 +315,9 @@ def run():
 
     session = ngspice.Session(init=Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit")
     session.command("set numdgt=10")
+    # The configuration's operating point is a power-up transient, but the trim reads true DC
+    # points from its hints, so Newton and its stepping come first in this session
+    session.command("optran 1 1 1 100n 200u 20u")
     bench = Bench(session, deck, hint)
     bench.load()
 

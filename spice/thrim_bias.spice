@@ -1,5 +1,5 @@
 * thrim_bias: beta multiplier, start-up, enable, ready detector, soft-start and pull-up drive
-.subckt thrim_bias VIN VSS VREF RAIL ENA ENB ISTAT SS PUB
+.subckt thrim_bias VIN VSS VREF RAIL ENA ENB ISTAT VCN VCP SS PUB
 
 * Beta multiplier, K = 8 and 107 kohm of rppd, 0.8 uA a branch at tt. The pair runs in moderate
 * inversion, so R was set from the simulated branch current rather than n Vt ln(K) / R.
@@ -20,6 +20,10 @@ xmoff nb ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * Static current for the amplifier's bias diode, 0.8 uA
 xmstat ISTAT pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Static currents for the amplifier's cascode bias diodes, 1.6 uA into VCN and 0.1 uA out of VCP
+xmcas VCN pb VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u
+xmcasp VCP nb VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * RAIL-referenced mirror, 0.25 uA, for the ready comparator load and the soft-start
 xmnr prb nb VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

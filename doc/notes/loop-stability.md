@@ -12,7 +12,8 @@ The sense current reaches the sinks at once, but the tail only through the slowe
 
 ## Folding pole against the crossover
 
-Above the zero beta*gm1/Cc the loop falls at one pole with a crossover near gm_pass*Cc/(C_gate*C_out), and the folding pole gm_c/Cc must lie above it. Both conditions hold together only if the cascodes' gm is several times the input pair's, so the cascodes now carry eight times the input devices' current, and Cc is 7 pF.
+Above the zero beta*gm1/Cc the loop falls at one pole with a crossover near gm_pass*Cc/(C_gate*C_out), and the folding pole gm_c/Cc must lie above it. Both conditions hold together only if the cascodes' gm is several times the input pair's, so the cascodes carry four times the input devices' current, and Cc was 7 pF. The later load-step
+work moved Cc to 9.5 pF and widened the cascodes (see the note on the load-step margin).
 
 ## Gate-to-VIN capacitor against the load step
 
