@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all generated gmid ladder test stress run signoff pending check clean
+.PHONY: all generated gmid ladder test stress rules run signoff pending check clean
 
 all: generated
 
@@ -21,6 +21,10 @@ test:
 stress:
 	$(PYTHON) tools/stress.py
 
+# Own measurement of LU.b and the wide-metal spacing rules on the drawn core
+rules: layout
+	$(PYTHON) tools/rules.py build/layout/thrim_core.gds --cell thrim_core
+
 # The main job: the regulator powers the clocked logic at typical
 run:
 	$(SIGNOFF) sim signoff/thrim.toml run --corner tt
@@ -36,6 +40,7 @@ pending:
 check: generated
 	git diff --exit-code -- spice/thrim_ladder.spice
 	$(MAKE) test
+	$(MAKE) rules
 	$(MAKE) stress
 	$(MAKE) signoff
 	$(MAKE) pending

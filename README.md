@@ -81,7 +81,13 @@ make run          # the main job: the regulator powers the clocked logic at typi
 bash .ci/run      # installs what the checks use, then runs make check: tests, own checks and sign-off
 ```
 
-`make check` rebuilds the generated netlist and compares it with the committed one, runs the tests in tests/, runs the own stress check (`make stress`), runs `signoff run` on signoff/thrim.toml and prints signoff/pending.
+`make check` rebuilds the generated netlist and compares it with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim.toml and prints signoff/pending.
+
+## Own rule check
+
+Sign-off runs the kit's whole DRC deck on the drawn core. Besides that, tools/rules.py measures two of the kit's rules on build/layout/thrim_core.gds in the project's own code: latch-up rule LU.b, and the space beside a wide line (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR). It prints one line per rule with its count of violations and the worst case, and exits non-zero on a violation or on a layout it cannot read.
+
+N+ areas and substrate ties are derived as in the kit's deck. An N+ area is Activ outside pSD and nSD.block, in the substrate (outside NWell and PWell.block), and a tie is Activ under pSD in the substrate. The kit's deck flags an N+ area only when no part of it lies within 20 um of a tie, while the specification asks that every part does, so we check every part, with the Euclidean distance. The wide-line rules are measured as the deck measures them. A line is wide where it survives shrinking and regrowing by half the width, and a space is flagged when it is below the limit over a projected run longer than the rule's run. Note that the kit's deck only checks TM2.bR when its recommended rules are enabled.
 
 ## Sign-off
 
