@@ -104,8 +104,8 @@ def shapes(cell, layer):
 def grown(region, distance):
     """Region grown by a distance in dbu, Euclidean.
 
-    The circle's points lie on the radius, so the growth falls short by at most 0.03% and
-    the check never passes an area that is farther than the limit."""
+    The circle's corners lie on the radius, so the growth falls short by at most 0.03%
+    and errs toward flagging an area rather than passing it."""
     circle = db.Polygon([db.Point(round(distance * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
                                   round(distance * math.sin(2 * math.pi * k / CIRCLE_POINTS)))
                          for k in range(CIRCLE_POINTS)])
@@ -139,6 +139,7 @@ def latchup(cell):
         return Result(LATCHUP_RULE, text + " (no Activ, so no N+ area)", 0)
 
     # Substrate, N+ areas and ties, as in the kit's deck
+    # The deck cuts a 1 dbu line along the DigiSub border out of the substrate, and so do we.
     digisub_border = digisub - digisub.sized(-1)
     pwell = db.Region(cell.bbox()) - pwell_block - (nwell or empty) - digisub_border
     nplus = ((activ - ((psd or empty) + nsd_block)) & pwell).merged()
