@@ -261,3 +261,19 @@ def test_two_top_cells_need_a_name(tmp_path):
     path = write_gds(tmp_path / "core.gds", clean_boxes(), cells=("thrim_core", "spare"))
     assert run_script(path).returncode == 2
     assert run_script(path, "--cell", "thrim_core").returncode == 0
+
+
+def test_shapes_in_placed_cells_count(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("thrim_core")
+    device = layout.create_cell("device")
+    for layer, box in SUBSTRATE:
+        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    device.shapes(layout.layer(*ACTIV)).insert(db.DBox(0, 0, 1, 1))
+    top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(24, 0))))
+    path = tmp_path / "core.gds"
+    layout.write(str(path))
+    result = {found.rule: found for found in rules.measure(path)}["LU.b"]
+    assert result.count == 1
+    assert result.worst == pytest.approx(25.0, abs=0.002)
