@@ -44,6 +44,10 @@ class RulesError(Exception):
     pass
 
 
+def counted(count, noun):
+    return f"{count} {noun}{'' if count == 1 else 's'}"
+
+
 @dataclass
 class Result:
     rule: str
@@ -53,7 +57,7 @@ class Result:
     place: tuple = None
 
     def line(self):
-        line = f"{self.rule:<7} {self.count:>4} violation{'' if self.count == 1 else 's'}"
+        line = f"{self.rule:<7} {counted(self.count, 'violation'):>14}"
         if self.count and self.worst is None:
             line += f"  worst: no substrate tie at all, N+ area at ({self.place[0]:.3f}, {self.place[1]:.3f})"
         elif self.count:
@@ -153,7 +157,7 @@ def latchup(cell):
     # Areas with a part beyond the limit
     limit = LATCHUP_DISTANCE / dbu
     failing = nplus.interacting(nplus - grown(ties, limit)) if not ties.is_empty() else nplus
-    result = Result(LATCHUP_RULE, text, failing.count())
+    result = Result(LATCHUP_RULE, f"{text} ({counted(nplus.count(), 'N+ area')}, {counted(ties.count(), 'tie')})", failing.count())
     for polygon in failing.each():
         area = db.Region(polygon)
         if ties.is_empty():
@@ -185,7 +189,7 @@ def wide_spacing(cell, rule, layer_name, layer, space, width, run):
 
     pairs = metal.separation_check(wide, round(space / dbu), min_projection=round((run + 0.001) / dbu))
     markers = pairs.polygons(1).merged()
-    result = Result(rule, text, markers.count())
+    result = Result(rule, f"{text} ({counted(wide.count(), 'wide part')})", markers.count())
     for pair in pairs.each():
         if result.worst is None or pair.distance() * dbu < result.worst:
             center = pair.bbox().center()
@@ -213,7 +217,7 @@ def main(argv=None):
     for result in results:
         print(result.line())
     total = sum(result.count for result in results)
-    print(f"rules: {total} violation{'' if total == 1 else 's'} in {len(results)} rules")
+    print(f"rules: {counted(total, 'violation')} in {len(results)} rules")
     return 1 if total else 0
 
 
