@@ -187,6 +187,7 @@ def wide_spacing(cell, rule, layer_name, layer, space, width, run):
     half = round(width / 2 / dbu)
     wide = wide.sized(-half).sized(half)
 
+    # A run counts from 1 nm above the rule's run, as in the kit's deck
     pairs = metal.separation_check(wide, round(space / dbu), min_projection=round((run + 0.001) / dbu))
     markers = pairs.polygons(1).merged()
     result = Result(rule, f"{text} ({counted(wide.count(), 'wide part')})", markers.count())
