@@ -339,8 +339,18 @@ def run():
     note(f"untrimmed {untrimmed:.5f} V, code {code:+d}")
     bench.move_code(code)
     trimmed = bench.vout(f"check reading at t {code:+d}")
-    result = trim.check([(0, untrimmed), (code, trimmed)])
-    note(f"trimmed {trimmed:.5f} V, predicted {result.predicted_v:.5f} V")
+    readings = [(0, untrimmed), (code, trimmed)]
+
+    # One more step where the measured step puts a neighbouring code nearer the target
+    refined = trim.refine(untrimmed, code, trimmed)
+    if refined != code:
+        note(f"check reading {trimmed:.5f} V at t {code:+d}, refined to t {refined:+d}")
+        bench.move_code(refined)
+        readings.append((refined, bench.vout(f"check reading at t {refined:+d}")))
+
+    result = trim.check(readings)
+    code, trimmed = result.code, result.trimmed_v
+    note(f"trimmed {trimmed:.5f} V at t {code:+d}, predicted {result.predicted_v:.5f} V")
     trimmed_home = bench.solution(f"at the trim condition, t = {code}")
 
     after = worst_error(bench, code, trimmed_home, trimmed)

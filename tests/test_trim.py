@@ -9,6 +9,7 @@ from thrim.trim import (
     choose_code,
     gray_select,
     predict,
+    refine,
     trim_bits,
     worst_error,
 )
@@ -78,12 +79,43 @@ def test_wrong_amount_is_caught(trimmed):
         check([(0, 1.2187), (-4, trimmed)])
 
 
+# A part 3.49 steps high: code -3 is predicted at 1.20233 V, but its reading of 1.2045 V (inside
+# the move window, 4.5 mV from target) shows a step of 4.02 mV, so the next code down is nearer.
+UNTRIMMED_NEAR_HALF = 1.2 / (1 - 3.49 * 0.0039)
+
+
+def test_large_step_is_refined_to_the_next_code():
+    assert choose_code((0, UNTRIMMED_NEAR_HALF)) == -3
+    assert refine(UNTRIMMED_NEAR_HALF, -3, 1.2045) == -4
+    result = check([(0, UNTRIMMED_NEAR_HALF), (-3, 1.2045), (-4, 1.2006)])
+    assert result.code == -4
+    assert result.trimmed_v == pytest.approx(1.2006)
+
+
+def test_refinement_needs_its_reading():
+    with pytest.raises(TrimError, match="refined code -4"):
+        check([(0, UNTRIMMED_NEAR_HALF), (-3, 1.2045)])
+
+
 def test_final_error_above_bound_is_refused():
-    # Predicted 1.20233 V; the reading sits inside the move window but 4.5 mV from target
-    untrimmed = 1.2 / (1 - 3.49 * 0.0039)
-    assert choose_code((0, untrimmed)) == -3
+    # The refined code predicts 1.20048 V; 1.2034 V lies inside its window but 3.4 mV from target
     with pytest.raises(TrimError, match="from 1.200"):
-        check([(0, untrimmed), (-3, 1.2045)])
+        check([(0, UNTRIMMED_NEAR_HALF), (-3, 1.2045), (-4, 1.2034)])
+
+
+def test_refined_move_the_wrong_way_is_caught():
+    with pytest.raises(TrimError, match="measured step"):
+        check([(0, UNTRIMMED_NEAR_HALF), (-3, 1.2045), (-4, 1.2085)])
+
+
+def test_refine_keeps_a_code_within_half_a_measured_step():
+    assert refine(1.2187, -4, 1.2001) == -4
+    assert refine(1.1820, 4, 1.2020) == 4
+
+
+def test_refine_refuses_a_move_the_wrong_way():
+    with pytest.raises(TrimError, match="wrong way"):
+        refine(1.2187, -4, 1.2377)
 
 
 def test_reading_at_another_code_is_refused():
@@ -107,6 +139,7 @@ def test_missing_untrimmed_reading_is_refused():
     [(0, 1.2187), (-4, 1.2001)],
     [(0, 1.1820), (4, 1.2003)],
     [(0, 1.2187), (0, 1.2189), (-4, 1.2001)],
+    [(0, UNTRIMMED_NEAR_HALF), (-3, 1.2045), (-4, 1.2006)],
 ])
 def test_readings_in_either_order_agree(readings):
     assert check(readings) == check(list(reversed(readings)))
@@ -176,8 +209,8 @@ def test_garbled_collection_fails(bad):
         check(bad)
 
 
-def test_two_trimmed_codes_fail():
-    with pytest.raises(TrimError, match="more than one"):
+def test_reading_at_a_code_that_no_step_asks_for_fails():
+    with pytest.raises(TrimError, match="code -3, but the readings ask for -4"):
         check([(0, 1.2187), (-4, 1.2001), (-3, 1.2045)])
 
 

@@ -103,11 +103,32 @@ def _merge(readings):
     return merged
 
 
+def refine(untrimmed_v, code, trimmed_v):
+    """The code whose VOUT lies nearest the target, from the step that the check reading shows.
+
+    Ladder mismatch makes the real step differ from STEP by a few percent, so a part near a
+    half-step boundary can land just outside the bound at the first code; one more step fixes it.
+    """
+    first = reading((0, untrimmed_v))
+    second = reading((code, trimmed_v))
+    if second.code == 0:
+        return 0
+    step_v = (second.volts - first.volts) / second.code
+    if step_v <= 0:
+        raise TrimError(f"code {second.code:+d} moved VOUT by {1e3 * (second.volts - first.volts):+.2f} mV, "
+                        "the wrong way")
+    better = second.code + math.floor((TARGET_V - second.volts) / step_v + 0.5)
+    if not CODE_MIN <= better <= CODE_MAX:
+        raise TrimError(f"the measured step asks for code {better:+d}, outside {CODE_MIN}..{CODE_MAX}")
+    return better
+
+
 def check(readings, tolerance_v=METER_TOLERANCE_V):
     """Accept or refuse a trim from its readings, given in any order.
 
-    The readings must hold the untrimmed one (code 0) and one at the code that
-    choose_code picks for it, unless that code is 0 itself.
+    The readings must hold the untrimmed one (code 0), one at the code that choose_code
+    picks for it (unless that is 0 itself), and one at the code that refine picks from
+    those two where that differs.
     """
     if isinstance(readings, (str, bytes, Reading)):
         raise TrimError("readings must be a collection of (code, volts) pairs")
@@ -116,15 +137,13 @@ def check(readings, tolerance_v=METER_TOLERANCE_V):
         raise TrimError("no reading at code 0")
     untrimmed = merged[0]
     code = choose_code((0, untrimmed))
-
-    others = sorted(c for c in merged if c != 0)
-    if len(others) > 1:
-        raise TrimError(f"readings at more than one trimmed code: {others}")
-    if others and others[0] != code:
-        raise TrimError(f"reading at code {others[0]:+d}, but the untrimmed reading asks for {code:+d}")
     if code not in merged:
+        others = sorted(c for c in merged if c != 0)
+        if others:
+            raise TrimError(f"reading at code {others[0]:+d}, but the untrimmed reading asks for {code:+d}")
         raise TrimError(f"no reading at the chosen code {code:+d}")
 
+    # First move, against the nominal step
     trimmed = merged[code]
     predicted = predict(untrimmed, code)
     moved = trimmed - untrimmed
@@ -136,6 +155,23 @@ def check(readings, tolerance_v=METER_TOLERANCE_V):
         raise TrimError(
             f"code {code:+d} moved VOUT by {1e3 * moved:+.2f} mV, "
             f"predicted {1e3 * (predicted - untrimmed):+.2f} mV")
+
+    # Second move, against the measured step
+    final = refine(untrimmed, code, trimmed)
+    expected = {0, code, final}
+    extra = sorted(c for c in merged if c not in expected)
+    if extra:
+        raise TrimError(f"reading at code {extra[0]:+d}, but the readings ask for {code:+d}"
+                        + ("" if final == code else f" and then {final:+d}"))
+    if final != code:
+        if final not in merged:
+            raise TrimError(f"no reading at the refined code {final:+d}")
+        step_v = moved / code
+        predicted = trimmed + step_v * (final - code)
+        if abs(merged[final] - predicted) > 0.5 * abs(step_v) + tolerance_v:
+            raise TrimError(
+                f"code {final:+d} read {merged[final]:.4f} V, predicted {predicted:.4f} V from the measured step")
+        code, trimmed = final, merged[final]
 
     bound = 0.5 * STEP * TARGET_V + tolerance_v
     if abs(trimmed - TARGET_V) > bound:
