@@ -1,8 +1,9 @@
 # Thrim: build, test and sign off
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all generated gmid ladder test stress run signoff pending check clean
+.PHONY: all generated gmid ladder layout layout-plot test stress run signoff signoff-core pending check clean
 
 all: generated
 
@@ -15,6 +16,10 @@ ladder:
 gmid:
 	$(PYTHON) design/gmid/gmid.py
 
+# The drawn core, written to build/layout/thrim_core.gds (never committed)
+layout:
+	$(PYTHON_EXE) layout/thrim_core.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -25,18 +30,22 @@ stress:
 run:
 	$(SIGNOFF) sim signoff/thrim.toml run --corner tt
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run signoff/thrim.toml
+
+signoff-core: layout
+	$(SIGNOFF) run signoff/thrim_core.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # What CI runs: rebuild, compare the generated files, test, own checks, sign-off, open items
-check: generated
+check: generated layout
 	git diff --exit-code -- spice/thrim_ladder.spice
 	$(MAKE) test
 	$(MAKE) stress
+	$(MAKE) signoff-core
 	$(MAKE) signoff
 	$(MAKE) pending
 
