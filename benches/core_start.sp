@@ -12,10 +12,10 @@ rload vout 0 {1.2/0.1m}
 
 .control
 * The bias resistor's voltage is the branch current times R
-save v(xrig.xdut.xcore.xbias.ns)
+save v(xrig.xdut.xcore.xbias_ns)
 tran 10n 60u
-meas tran final avg v(xrig.xdut.xcore.xbias.ns) from=55u to=60u
-let outside = abs(v(xrig.xdut.xcore.xbias.ns) - final) gt 0.02 * final
+meas tran final avg v(xrig.xdut.xcore.xbias_ns) from=55u to=60u
+let outside = abs(v(xrig.xdut.xcore.xbias_ns) - final) gt 0.02 * final
 meas tran settle when outside=0.5 fall=last
 let settle_us = 1e6 * settle
 print settle_us final

@@ -8,9 +8,9 @@ xrig vin vout gate gate rig
 rload vout 0 {1.2/1m}
 
 .control
-save v(vin) v(xrig.xdut.xcore.xbias.hold) v(xrig.xdut.rail)
+save v(vin) v(xrig.xdut.xcore.xbias_hold) v(xrig.xdut.rail)
 tran 10n 50u
-let hold_low = v(xrig.xdut.xcore.xbias.hold) lt 0.5 * v(xrig.xdut.rail)
+let hold_low = v(xrig.xdut.xcore.xbias_hold) lt 0.5 * v(xrig.xdut.rail)
 meas tran released when hold_low=0.5 rise=last
 meas tran release_v find v(vin) at=released
 print release_v

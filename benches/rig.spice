@@ -17,11 +17,13 @@ rtrim0 trim0 0 1k
 xcout VOUT 0 cap_cmim w=800u l=833.3u
 .ends rig
 
-* Operating-point hints for the bistable nodes (bias, ready latch, soft-start, rail reference), so Newton finds the running state
-.nodeset v(xrig.xdut.xcore.xbias.pb)={vdd-0.8} v(xrig.xdut.xcore.xbias.st)=0.05 v(xrig.xdut.xcore.xbias.rne)={vdd-1.3}
-+ v(xrig.xdut.xcore.xbias.rdb)=0 v(xrig.xdut.xcore.xbias.run)={min(vdd,3)} v(xrig.xdut.xcore.xbias.hold)=0
+* Operating-point hints for the bistable nodes (bias, ready latch, soft-start, rail reference), so Newton finds the running state.
+* The core's inner nets carry the extracted netlist's flat names (xbias/pb becomes xbias_pb), since thrim_core is simulated
+* from its layout; a --schematic run of a deck that includes this rig needs the dotted names back.
+.nodeset v(xrig.xdut.xcore.xbias_pb)={vdd-0.8} v(xrig.xdut.xcore.xbias_st)=0.05 v(xrig.xdut.xcore.xbias_rne)={vdd-1.3}
++ v(xrig.xdut.xcore.xbias_rdb)=0 v(xrig.xdut.xcore.xbias_run)={min(vdd,3)} v(xrig.xdut.xcore.xbias_hold)=0
 + v(xrig.xdut.xcore.ss)={min(vdd,3)} v(xrig.xdut.pub)={vdd} v(xrig.xdut.fb)=0.6 v(vout)=1.2
-+ v(gate)={vdd-0.7} v(xrig.xdut.xcore.xea.fa)=0.25 v(xrig.xdut.xcore.xea.fbo)=0.25
-+ v(xrig.xdut.xcore.xea.tail)=1.25 v(xrig.xdut.rail)={min(vdd,2.7)} v(xrig.xdut.xtrim.nb)=0.6
++ v(gate)={vdd-0.7} v(xrig.xdut.xcore.xea_fa)=0.25 v(xrig.xdut.xcore.xea_fbo)=0.25
++ v(xrig.xdut.xcore.xea_tail)=1.25 v(xrig.xdut.rail)={min(vdd,2.7)} v(xrig.xdut.xtrim.nb)=0.6
 + v(xrig.xdut.xtrim.pb)={min(vdd,2.7)-0.85} v(xrig.xdut.xtrim.pg)={vdd-0.6} v(xrig.xdut.xtrim.st)=0
 + v(xrig.xdut.xtrim.dn)={min(vdd,2.7)/2} v(xrig.xdut.xtrim.y)={vdd-0.76}

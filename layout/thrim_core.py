@@ -13,25 +13,31 @@ OUT = os.path.join(ROOT, "build/layout/thrim_core.gds")
 SCHEMATIC = ["spice/thrim_bias.spice", "spice/thrim_ea.spice", "spice/thrim_core.spice"]
 
 # Floorplan, bottom row first. Sizes and nets come from the schematic, so a resize there needs no edit here.
-# Group kinds: one device, two interdigitated, the input pair in common centroid, resistor, capacitors.
+# Group kinds: one device, two interdigitated, the input pair in common centroid, a resistor with its segments.
 ROWS = [
-    ("nmos", [("inter", "xea.xmna", "xea.xmnb"), ("inter", "xea.xmcna", "xea.xmcnb"),
-              ("one", "xea.xmnd"), ("one", "xea.xmnpd"), ("one", "xea.xmnvcp"), ("one", "xea.xmvcn")]),
+    ("nmos", [("inter", "xea.xmna", "xea.xmnb"), ("inter", "xea.xmcna", "xea.xmcnb")]),
     ("pmos", [("centroid", "xea.xm1", "xea.xm2", "xea.xm2s"),
               ("inter", "xea.xmpla", "xea.xmplb"), ("inter", "xea.xmpca", "xea.xmpcb"),
               ("one", "xea.xmtail"), ("one", "xea.xmpd"), ("one", "xea.xmpvcn"), ("one", "xea.xmvcp")]),
     ("pmos", [("one", "xbias.xmp1"), ("one", "xbias.xmp2"), ("one", "xbias.xmstat"), ("one", "xbias.xmrt"),
               ("one", "xbias.xmpbu"), ("one", "xbias.xmprd"), ("one", "xbias.xmss"), ("one", "xbias.xmh1"),
               ("one", "xbias.xmh2"), ("one", "xbias.xmh5"), ("one", "xbias.xmcl1"), ("one", "xbias.xmcl2"),
-              ("one", "xbias.xmcl3"), ("one", "xbias.xmdl"), ("one", "xbias.xmrp")]),
-    ("nmos", [("one", "xbias.xmn1"), ("one", "xbias.xmn2"), ("one", "xbias.xmn3"), ("one", "xbias.xmsu2"),
+              ("one", "xbias.xmcl3"), ("one", "xbias.xmdl"), ("one", "xbias.xmrp"),
+              ("res", "xbias.xrb", 10), ("res", "xea.xrf", 20)]),
+    ("nmos", [("one", "xea.xmnd"), ("one", "xea.xmnpd"), ("one", "xea.xmnvcp"), ("one", "xea.xmvcn"),
+              ("one", "xbias.xmn1"), ("one", "xbias.xmn2"), ("one", "xbias.xmn3"), ("one", "xbias.xmsu2"),
               ("one", "xbias.xmsu3"), ("one", "xbias.xmoff"), ("one", "xbias.xmnr"), ("one", "xbias.xmrsw"),
               ("one", "xbias.xmrs1"), ("one", "xbias.xmrs2"), ("one", "xbias.xmrs3"), ("one", "xbias.xmdi"),
               ("one", "xbias.xmh3"), ("one", "xbias.xmh4"), ("one", "xbias.xmh6"), ("one", "xbias.xmssd"),
-              ("one", "xbias.xmpbc"), ("one", "xbias.xmpbd")]),
-    ("nmos", [("one", "xbias.xmsu1"), ("res", "xbias.xrb", 10), ("res", "xea.xrf", 20)]),
-    ("caps", [("cap", "xea.xcc"), ("cap", "xea.xcf"), ("cap", "xbias.xcss"), ("cap", "xbias.xcrdb"),
-              ("cap", "xbias.xcpbn")]),
+              ("one", "xbias.xmpbc")]),
+    ("nmos", [("one", "xbias.xmsu1"), ("one", "xbias.xmpbd")]),
+]
+
+# Capacitors lie over the rows on Metal5 and TopMetal1: the channel that their tabs reach, and their left edge.
+# Cc (xcc) drops into the channel over the input pair, so fbo stays short.
+CAPS = [
+    ("xbias.xcss", 0, 0.0), ("xbias.xcrdb", 0, 50.0), ("xbias.xcpbn", 0, 62.0),
+    ("xea.xcc", 2, 0.0), ("xea.xcf", 2, 74.0),
 ]
 
 PORTS = "VIN VSS VREF FB VOUT GATE SENSE RAIL ENA ENB PUB".split()
@@ -44,6 +50,7 @@ METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 # Routing pitches and gaps, um
 PITCH = 0.8
+TRACK = 0.7
 WIRE = 0.3
 PAD = 0.39
 GAP = 1.6
@@ -161,8 +168,8 @@ def via4(x, y):
     square(METAL5, x, y, PAD)
 
 
-def hwire(spec, x1, x2, y):
-    box(spec, min(x1, x2) - WIRE / 2, y - WIRE / 2, max(x1, x2) + WIRE / 2, y + WIRE / 2)
+def hwire(spec, x1, x2, y, width=WIRE):
+    box(spec, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
 
 
 def vwire(spec, x, y1, y2):
@@ -304,24 +311,20 @@ def draw_res(group, x0):
         params["l"] / segments + 0.8, -1.0, ports
 
 
-def draw_cap(group, x0):
-    name = group[1]
+def draw_cap(name, x0, y0, bottom_x, top_x, port_y):
+    """A MIM capacitor at (x0, y0), its tabs reaching down to Metal4 at port_y."""
     model, nets, params = DEVICES[name]
-    cell = pcell("cmim", w=um(params["w"]), l=um(params["l"]))
-    place(cell, x0, 0)
-    top_plate, bottom_plate = nets[:2]
+    place(pcell("cmim", w=um(params["w"]), l=um(params["l"])), x0, y0)
 
     # bottom plate: a Metal5 tab
-    box(METAL5, x0 + 0.4, -3.2, x0 + 1.6, 0)
-    via4(x0 + 1.0, -2.8)
+    box(METAL5, bottom_x - 0.6, port_y - 0.3, bottom_x + 0.6, y0)
+    via4(bottom_x, port_y)
 
     # top plate: a TopMetal1 tab down to a Metal5 island
-    box(TOPMETAL1, x0 + 3.0, -6.6, x0 + 5.0, 1.0)
-    box(METAL5, x0 + 3.0, -6.6, x0 + 5.0, -4.4)
-    square(TOPVIA1, x0 + 4.0, -5.0, 0.42)
-    via4(x0 + 4.0, -6.1)
-    ports = [Port(bottom_plate, x0 + 1.0, -2.8, False), Port(top_plate, x0 + 4.0, -6.1, False)]
-    return x0 + params["w"], params["l"] + 0.6, -7.0, ports
+    box(TOPMETAL1, top_x - 1.0, port_y - 1.2, top_x + 1.0, y0 + 1.0)
+    box(METAL5, top_x - 1.0, port_y - 1.2, top_x + 1.0, port_y + 1.0)
+    square(TOPVIA1, top_x, port_y + 0.45, 0.42)
+    via4(top_x, port_y - 0.5)
 
 
 def tap_strip(kind, net, x1, x2, y):
@@ -340,31 +343,30 @@ def draw_row(index, kind, groups):
     x, top_y, bottom, ports, placed = 0.0, 0.0, 0.0, [], []
     previous_bulk = None
     for group in groups:
-        bulk = DEVICES[group[1]][1][3] if group[0] not in ("res", "cap") else None
-        if kind == "pmos" and previous_bulk is not None and bulk != previous_bulk:
-            x += WELL_GAP
+        bulk = DEVICES[group[1]][1][3] if group[0] != "res" else None
         if kind == "pmos" and bulk != previous_bulk:
-            x += 2.0
+            x += WELL_GAP if previous_bulk is not None or bulk is None else 2.0
         start = x
         if group[0] == "res":
             right, high, low, more = draw_res(group, x)
-        elif group[0] == "cap":
-            right, high, low, more = draw_cap(group, x)
         else:
             right, high, low, more = draw_mos(group, x, kind == "pmos")
         placed.append((start, right, bulk))
         ports += more
         top_y, bottom = max(top_y, high), min(bottom, low)
-        x = right + (2.5 if kind == "caps" else GAP)
+        x = right + GAP
         previous_bulk = bulk
 
-    # substrate and well ties along the row's foot
+    # substrate and well ties along the row's foot, thick oxide over the transistors
     tap_y = bottom - 1.0
+    mos_right = max(right for start, right, bulk in placed if bulk is not None)
     if kind == "nmos":
         ports.append(tap_strip("ptap1", "VSS", -2.0, placed[-1][1] + 0.5, tap_y))
-    elif kind == "pmos":
+    else:
         clusters = []
         for start, right, bulk in placed:
+            if bulk is None:
+                continue
             if clusters and clusters[-1][2] == bulk:
                 clusters[-1][1] = right
             else:
@@ -372,11 +374,9 @@ def draw_row(index, kind, groups):
         for start, right, bulk in clusters:
             ports.append(tap_strip("ntap1", bulk, start - 2.0, right + 0.5, tap_y))
             box(NWELL, start - 2.7, tap_y - 0.7, right + 1.2, top_y - 0.2)
-    if kind != "caps":
-        box(THICKOX, -2.4, tap_y - 0.4, placed[-1][1] + 1.0, top_y)
-        bottom = tap_y - 0.4
+    box(THICKOX, -2.4, tap_y - 0.4, mos_right + 1.0, top_y)
     target[0] = top
-    return cell, x, top_y, bottom, ports
+    return cell, x - GAP, top_y, tap_y - 0.7, ports
 
 
 def pack(spans):
@@ -392,22 +392,48 @@ def pack(spans):
     return {net: k for k, track in enumerate(tracks) for net, _ in track}, len(tracks)
 
 
+def free_x(wanted, taken, clearance=0.8):
+    for step in range(4000):
+        for x in (wanted + 0.05 * step, wanted - 0.05 * step):
+            if all(abs(x - other) >= clearance for other in taken):
+                return round(x, 3)
+    raise RuntimeError("no free column near %.1f" % wanted)
+
+
 def build():
     rows = [draw_row(i, kind, groups) for i, (kind, groups) in enumerate(ROWS)]
 
-    # channels: channel c lies under row c and takes row c's down ports and row c-1's up ports
+    # channel c lies under row c and takes row c's down ports, row c-1's up ports and its capacitors' tabs
     channel_ports = [[] for _ in range(len(rows) + 1)]
+    column_use = [[] for _ in range(len(rows) + 1)]
     for i, (cell, width, high, low, ports) in enumerate(rows):
         for port in ports:
             channel_ports[i + 1 if port.up else i].append((i, port))
+            if not port.up:
+                column_use[i].append(port.x)
+    cap_tabs = []
+    for name, c, x0 in CAPS:
+        nets = DEVICES[name][1]
+        bottom_x = free_x(x0 + 1.0, column_use[c])
+        column_use[c].append(bottom_x)
+        top_x = free_x(max(x0 + 4.0, bottom_x + 2.4), column_use[c], 1.5)
+        column_use[c].append(top_x)
+        cap_tabs.append((name, c, x0, bottom_x, top_x))
+        channel_ports[c] += [(None, Port(nets[1], bottom_x, None, False)), (None, Port(nets[0], top_x, None, False))]
+
+    # spines on Metal4 join a net's tracks in several channels, in a column that no drop crosses
     channels_of = {}
     for c, entries in enumerate(channel_ports):
         for i, port in entries:
             channels_of.setdefault(port.net, set()).add(c)
-    spined = sorted(n for n, cs in channels_of.items() if len(cs) > 1 or n in PORTS)
-    spine_x = {net: -4.0 - PITCH * k for k, net in enumerate(spined)}
+    spine_x = {}
+    for net in sorted(n for n, cs in channels_of.items() if len(cs) > 1):
+        low, high = min(channels_of[net]), max(channels_of[net])
+        xs = sorted(p.x for c in range(low, high + 1) for i, p in channel_ports[c] if p.net == net)
+        taken = [x for c in range(low, high + 1) for x in column_use[c]] + list(spine_x.values())
+        spine_x[net] = free_x(xs[len(xs) // 2], taken)
 
-    layout_tracks, y, row_y = [], 0.0, []
+    layout_tracks, y, row_y, channel_top = [], 0.0, [], []
     for c, entries in enumerate(channel_ports):
         spans = {}
         for i, port in entries:
@@ -415,11 +441,14 @@ def build():
             spans[port.net] = (min(left, port.x), max(right, port.x))
         for net in spans:
             if net in spine_x:
-                spans[net] = (spine_x[net], spans[net][1])
+                spans[net] = (min(spine_x[net], spans[net][0]), max(spine_x[net], spans[net][1]))
         track_of, count = pack(spans)
         base = y + 0.6
-        layout_tracks.append({net: (base + PITCH * k, spans[net]) for net, k in track_of.items()})
-        y = base + PITCH * max(count - 1, 0) + 0.6
+        layout_tracks.append({net: (base + TRACK * k, spans[net]) for net, k in track_of.items()})
+        y = base + TRACK * max(count - 1, 0) + 0.6
+        if any(i is None for i, port in entries):
+            y += 1.6
+        channel_top.append(y)
         if c < len(rows):
             row_y.append(y - rows[c][3])
             y = row_y[-1] + rows[c][2] + 0.4
@@ -427,11 +456,21 @@ def build():
     for (cell, width, high, low, ports), ry in zip(rows, row_y):
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, ry)))
 
-    # drops: Metal2 up from a row, Metal4 down from a row
+    # capacitors over the rows, their tabs in the top of their channel
+    for name, c, x0, bottom_x, top_x in cap_tabs:
+        port_y = channel_top[c] - 1.0
+        draw_cap(name, x0, channel_top[c] + 3.0, bottom_x, top_x, port_y)
+        for i, port in channel_ports[c]:
+            if i is None and port.x == bottom_x:
+                port.y = port_y
+            elif i is None and port.x == top_x:
+                port.y = port_y - 0.5
+
+    # drops: Metal2 up from a row, Metal4 down from a row or a capacitor
     for c, entries in enumerate(channel_ports):
         for i, port in entries:
             ty = layout_tracks[c][port.net][0]
-            py = port.y + row_y[i]
+            py = port.y + (row_y[i] if i is not None else 0.0)
             if port.up:
                 vwire(METAL2, port.x, py, ty)
                 via2(port.x, ty)
@@ -439,10 +478,10 @@ def build():
                 vwire(METAL4, port.x, py, ty)
                 via3(port.x, ty)
 
-    # tracks and spines
+    # tracks as wide as the via pads, so that two vias close together leave no notch
     for c, tracks in enumerate(layout_tracks):
         for net, (ty, (left, right)) in tracks.items():
-            hwire(METAL3, left, right, ty)
+            hwire(METAL3, left, right, ty, PAD)
             if net in spine_x:
                 via3(spine_x[net], ty)
     for net, x in spine_x.items():
@@ -453,9 +492,10 @@ def build():
     for net in PORTS:
         c = min(channels_of[net])
         ty, (left, right) = layout_tracks[c][net]
-        box(METAL3_PIN, left - WIRE / 2, ty - WIRE / 2, left + 1.0, ty + WIRE / 2)
+        middle = (left + right) / 2
+        box(METAL3_PIN, middle - WIRE / 2, ty - WIRE / 2, middle + WIRE / 2, ty + WIRE / 2)
         for spec in (METAL3_PIN, METAL3_TEXT):
-            top.shapes(layer(spec)).insert(pya.DText(net, pya.DTrans(left + 0.3, ty)))
+            top.shapes(layer(spec)).insert(pya.DText(net, pya.DTrans(middle, ty)))
 
 
 build()
