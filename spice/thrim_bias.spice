@@ -6,11 +6,11 @@
 xmp1 pb pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmp2 nb pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn1 nb nb VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn2 pb nb ns VSS sg13_hv_nmos w=32u l=2u ng=8 as=6.8p ad=6.8p ps=48.8u pd=48.8u
+xmn2 pb nb ns VSS sg13_hv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xrb ns VSS VSS rppd w=0.5u l=210u
 
 * Start-up: st stays high until the bias runs, then mn3 pulls it low; the long pull-up costs 0.5 uA
-xmsu1 st RAIL RAIL VSS sg13_hv_nmos w=0.15u l=100u ng=1 as=0.05p ad=0.05p ps=1.0u pd=1.0u
+xmsu1 st RAIL RAIL VSS sg13_hv_nmos w=0.15u l=100u ng=1 as=0.101p ad=0.101p ps=1.34u pd=1.34u
 xmsu2 pb st su VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsu3 su ENA VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn3 st nb VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -29,15 +29,15 @@ xmprd prb prb RAIL VIN sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xmrt rna pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrp rnd VREF rna rna sg13_hv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrsw rnd RAIL rne VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrs1 rne nb VSS VSS sg13_hv_nmos w=1.2u l=2u ng=1 as=0.41p ad=0.41p ps=2.88u pd=2.88u
+xmrs1 rne nb VSS VSS sg13_hv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * Hysteresis: 0.2 uA more sink until ready
-xmrs2 rne nb rnh VSS sg13_hv_nmos w=0.8u l=2u ng=1 as=0.27p ad=0.27p ps=2.48u pd=2.48u
+xmrs2 rne nb rnh VSS sg13_hv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmrs3 rnh rdb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Ready threshold is one NMOS Vth on rne, near the VREF level. The pull-up on rdb needs no bias,
 * and the capacitor lifts rdb with RAIL, so the loop is held until the bias and both replicas run.
 xmdi rdb rne VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdl rdb VSS RAIL VIN sg13_hv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=1.0u pd=1.0u
+xmdl rdb VSS RAIL VIN sg13_hv_pmos w=0.15u l=20u ng=1 as=0.101p ad=0.101p ps=1.34u pd=1.34u
 xcrdb RAIL rdb cap_cmim w=7u l=7u
 
 * run = ENA and ready, hold its complement, on RAIL
@@ -57,7 +57,7 @@ xmssd SS hold VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * pull-down is limited to about 1 uA so the diodes win, and its cascode on RAIL splits VIN.
 xmpbu PUB pb VIN VIN sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpbc PUB RAIL pbn VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpbd pbn hold VSS VSS sg13_hv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1.0u pd=1.0u
+xmpbd pbn hold VSS VSS sg13_hv_nmos w=0.15u l=40u ng=1 as=0.101p ad=0.101p ps=1.34u pd=1.34u
 * pbn has only two small drains on it, so give it charge to keep hold's edge from kicking it
 xcpbn pbn VSS cap_cmim w=7u l=7u
 xmcl1 cl1 cl1 VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
