@@ -20,6 +20,10 @@ gmid:
 layout:
 	$(PYTHON_EXE) layout/thrim_core.py
 
+# Picture of the drawn core, doc/thrim_core_layout.png (committed with its script)
+layout-plot: layout
+	klayout -zz -r layout/plot.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
