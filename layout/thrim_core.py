@@ -123,8 +123,8 @@ def square(spec, x, y, size):
     box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def um(text):
-    return ("%.4f" % text).rstrip("0").rstrip(".") + "u"
+def um(length):
+    return ("%.4f" % length).rstrip("0").rstrip(".") + "u"
 
 
 def pcell(name, **params):
@@ -307,8 +307,7 @@ def draw_res(group, x0):
         via2(x, y)
         via3(x, y)
         ports.append(Port(net, x, y, False))
-    return x0 + shapes_of(cell, ACTIV)[-1].right if shapes_of(cell, ACTIV) else x0 + pads[-1].right, \
-        params["l"] / segments + 0.8, -1.0, ports
+    return x0 + pads[-1].right, params["l"] / segments + 0.8, -1.0, ports
 
 
 def draw_cap(name, x0, y0, bottom_x, top_x, port_y):
@@ -401,6 +400,11 @@ def free_x(wanted, taken, clearance=0.8):
 
 
 def build():
+    # every device of the schematic is placed exactly once
+    placed = [n for kind, groups in ROWS for group in groups for n in group[1:] if isinstance(n, str)]
+    placed += [name for name, channel, x in CAPS]
+    assert sorted(placed) == sorted(DEVICES), set(placed) ^ set(DEVICES)
+
     rows = [draw_row(i, kind, groups) for i, (kind, groups) in enumerate(ROWS)]
 
     # channel c lies under row c and takes row c's down ports, row c-1's up ports and its capacitors' tabs
