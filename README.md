@@ -24,7 +24,7 @@ A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives t
 
 | Cell | File | Contents |
 |---|---|---|
-| thrim_core | spice/thrim_core.spice, thrim_bias.spice, thrim_ea.spice | Bias, start-up, ready detector, soft-start, error amplifier |
+| thrim_core | spice/thrim_core.spice, thrim_bias.spice, thrim_ea.spice; drawn by layout/thrim_core.py (`make layout`) | Bias, start-up, ready detector, soft-start, error amplifier |
 | thrim_pass | spice/thrim_pass.spice | Pass device (3000 um), sense replica, gate pull-up |
 | thrim_ladder | spice/thrim_ladder.spice | rppd ladder and tap tree, typed out by design/ladder/ladder.py |
 | thrim_trim | spice/thrim_trim.spice | Clamped logic rail, EN input, five level shifters |

@@ -63,6 +63,7 @@ Single runs at tt (`signoff sim signoff/thrim.toml BENCH --corner tt`), the sche
 | phase margin at 0.1 / 1 / 10 mA (deg) | 54.00 / 50.68 / 51.00 | 54.26 / 50.53 / 50.63 |
 | undershoot / overshoot (mV) | 118.5 / 27.7 | 119.7 / 27.5 |
 | startup settle_us / peak (V) | 14.80 / 1.2006 | 15.51 / 1.2006 |
+| ready_release (V) | 1.300 | 1.395 |
 
 The bias start-up figure moves because of where the 2% band lies, not because the core starts later. In both netlists the beta multiplier runs from about 6 us, and its current then climbs slowly with VIN until the ramp ends. The wiring capacitance on pb and nb (13 to 23 fF to VSS) adds about 1% of displacement current during the ramp, so at 10 us the extracted current is 2.04% above its final value against 0.68% on the schematic, and the figure moves to the end of the ramp.
 
