@@ -55,6 +55,8 @@ WIRE = 0.3
 PAD = 0.39
 GAP = 1.6
 WELL_GAP = 4.0
+RING_GAP = 0.8
+RING = 0.8
 
 
 def value(text):
@@ -345,12 +347,14 @@ def draw_row(index, kind, groups):
         bulk = DEVICES[group[1]][1][3] if group[0] != "res" else None
         if kind == "pmos" and bulk != previous_bulk:
             x += WELL_GAP if previous_bulk is not None or bulk is None else 2.0
+        if placed and placed[-1][3]:
+            x += 2 * (RING_GAP + RING)
         start = x
         if group[0] == "res":
             right, high, low, more = draw_res(group, x)
         else:
             right, high, low, more = draw_mos(group, x, kind == "pmos")
-        placed.append((start, right, bulk))
+        placed.append((start, right, bulk, group[0] == "centroid"))
         ports += more
         top_y, bottom = max(top_y, high), min(bottom, low)
         x = right + GAP
@@ -358,24 +362,44 @@ def draw_row(index, kind, groups):
 
     # substrate and well ties along the row's foot, thick oxide over the transistors
     tap_y = bottom - 1.0
-    mos_right = max(right for start, right, bulk in placed if bulk is not None)
+    low, high, left = tap_y - 0.7, top_y, -2.4
+    mos_right = max(right for start, right, bulk, ringed in placed if bulk is not None)
     if kind == "nmos":
         ports.append(tap_strip("ptap1", "VSS", -2.0, placed[-1][1] + 0.5, tap_y))
     else:
         clusters = []
-        for start, right, bulk in placed:
+        for start, right, bulk, ringed in placed:
             if bulk is None:
                 continue
             if clusters and clusters[-1][2] == bulk:
                 clusters[-1][1] = right
             else:
-                clusters.append([start, right, bulk])
-        for start, right, bulk in clusters:
+                clusters.append([start, right, bulk, ringed])
+        for start, right, bulk, ringed in clusters:
             ports.append(tap_strip("ntap1", bulk, start - 2.0, right + 0.5, tap_y))
-            box(NWELL, start - 2.7, tap_y - 0.7, right + 1.2, top_y - 0.2)
-    box(THICKOX, -2.4, tap_y - 0.4, mos_right + 1.0, top_y)
+            well = (start - 2.7, tap_y - 0.7, right + 1.2, top_y - 0.2)
+            box(NWELL, *well)
+            if ringed:
+                ports.append(guard_ring(well))
+                edge = RING_GAP + RING + 0.6
+                low, high, left = min(low, well[1] - edge), max(high, well[3] + edge), min(left, well[0] - edge)
+    box(THICKOX, left, low + 0.3, mos_right + 1.0, high)
     target[0] = top
-    return cell, x - GAP, top_y, tap_y - 0.7, ports
+    return cell, x - GAP, high, low, ports
+
+
+def guard_ring(well):
+    """A substrate ring around a well, of four ptap1 strips."""
+    x1, y1, x2, y2 = well[0] - RING_GAP - RING, well[1] - RING_GAP - RING, well[2] + RING_GAP, well[3] + RING_GAP
+    for y in (y1, y2):
+        place(pcell("ptap1", w=um(x2 - x1 - RING), l=um(RING)), x1 + RING, y)
+    for x in (x1, x2):
+        place(pcell("ptap1", w=um(RING), l=um(y2 + RING - y1)), x, y1)
+    x, y = x1 + RING / 2, y1 + RING / 2
+    via1(x, y)
+    via2(x, y)
+    via3(x, y)
+    return Port("VSS", x, y, False)
 
 
 def pack(spans):
