@@ -20,7 +20,7 @@ The transistors sit in five rows, from the bottom:
 
 In every transistor group the drains and sources go up on Metal1 to one Metal3 line per net, and the gates go down through poly contacts to one Metal2 line per net. A routing channel of Metal3 tracks lies under each row. Drops reach a channel on Metal2 from the row below and on Metal4 from the row above, so the two never cross. A net that appears in several channels gets a vertical Metal4 spine in a column that no drop uses, and nets whose spans do not overlap share a track.
 
-Every NMOS row has a ptap1 strip along its foot, and every NWell has an ntap1 strip along its own foot on its bulk net. There are three kinds of well: one for the PMOS on VIN in each row, one for the input pair on tail and one for xmrp on rna. No row is taller than 20 um, so every N+ area outside an NWell lies within 20 um of a substrate tie (LU.b).
+Every NMOS row has a ptap1 strip along its foot, and every NWell has an ntap1 strip along its own foot on its bulk net. There are three kinds of well: one for the PMOS on VIN in each row, one for the input pair on tail and one for xmrp on rna. The input pair's well is also enclosed by a substrate guard ring of four ptap1 strips, 0.8 um wide and 0.8 um outside the well. No row is taller than 20 um, so every N+ area outside an NWell lies within 20 um of a substrate tie (LU.b).
 
 ## Matching
 
@@ -40,11 +40,11 @@ The MIM capacitors lie over the rows on Metal5 and TopMetal1. xcss, xcrdb and xc
 | xcpbn | pbn | VSS |
 | xcrdb | RAIL | rdb |
 
-The tabs of xcc drop into the channel over the input pair, so fbo stays short. In the extraction fbo carries 86 fF of wiring, which costs about 0.2 deg of phase margin at 2.4 deg per pF. The VOUT plate of xcc lies over the bias rows, and its largest coupling to a bias net is 12 fF (to RAIL).
+The tabs of xcc drop into the channel over the input pair, so fbo stays short. In the extraction fbo carries 87 fF of wiring, which costs about 0.2 deg of phase margin at 2.4 deg per pF. The VOUT plate of xcc lies over the bias rows, and its largest coupling to a bias net is 12 fF (to RAIL).
 
 ## Area and sign-off
 
-`signoff run signoff/thrim_core.toml` on this revision gives thrim_core.area_um2 = 19261 um² (146.5 um by 131.5 um), inside the plan's 0.02 mm². The kit's DRC deck finds no error, and LVS matches 60 devices and 11 ports. The core_bias_startup row (the extracted core with its neighbours as schematic, 10 us VIN ramp, limit 20 us) gives 10.0 us at tt, 10.9 us at slow_cold and 6.2 us at fast_hot, so the run ends in SIGNOFF PASS. Mismatch was not simulated.
+`signoff run signoff/thrim_core.toml` on this revision gives thrim_core.area_um2 = 19842 um² (147.0 um by 135.0 um), inside the plan's 0.02 mm². The kit's DRC deck finds no error, LVS matches 60 devices and 11 ports, and the planted fault is caught. The core_bias_startup row (the extracted core with its neighbours as schematic, 10 us VIN ramp, limit 20 us) gives 6.2 us at tt, 11.0 us at slow_cold and 6.3 us at fast_hot, so the run ends in SIGNOFF PASS. Mismatch was not simulated.
 
 The schematic's as, ad, ps and pd are those of the drawing, written by `python3 layout/junctions.py build/extracted/thrim_core.spice --write` from the extracted netlist. Fingers that share a diffusion strip share its area, so the multi-finger devices dropped from 0.34 um times w to about 0.19 um times w per terminal.
 
@@ -52,20 +52,22 @@ The schematic's as, ad, ps and pd are those of the drawing, written by `python3 
 
 signoff/thrim.toml gives thrim_core its layout key, so every bench of the regulator simulates the extracted core. The extracted netlist is flat and its inner nets carry the schematic's names with the dots of the lower levels turned into underscores (xbias/pb becomes xbias_pb). signoff translates probes only on a cell instance at the deck's top level, and our benches reach the core through the rig (xrig.xdut.xcore), so benches/rig.spice (.nodeset hints), bias_start.sp, ready.sp and core_start.sp now name the core's inner nets as xcore.xbias_NAME and xcore.xea_NAME. A `--schematic` run of a deck that includes the rig needs the dotted names back.
 
-Single runs at tt (`signoff sim signoff/thrim.toml BENCH --corner tt`), the schematic column from the same benches with dotted names and no layout key:
+Single runs at tt (`signoff sim signoff/thrim.toml BENCH --corner tt`) on this revision. The schematic column comes from the same benches with the dotted names and without the layout key.
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
-| bias_start settle_us | 7.49 | 10.00 |
+| bias_start settle_us | 7.49 | 6.24 |
 | psrr_dc at 0.1 / 10 mA (dB) | 63.48 / 79.91 | 63.53 / 79.93 |
-| psrr_100k at 0.1 / 10 mA (dB) | 29.91 / 53.94 | 29.84 / 53.94 |
-| psrr_1m at 0.1 / 10 mA (dB, stretch) | 20.07 / 33.30 | 19.35 / 33.25 |
-| phase margin at 0.1 / 1 / 10 mA (deg) | 54.00 / 50.68 / 51.00 | 54.26 / 50.53 / 50.63 |
-| undershoot / overshoot (mV) | 118.5 / 27.7 | 119.7 / 27.5 |
-| startup settle_us / peak (V) | 14.80 / 1.2006 | 15.51 / 1.2006 |
-| ready_release (V) | 1.300 | 1.395 |
+| psrr_100k at 0.1 / 10 mA (dB) | 29.91 / 53.94 | 29.89 / 54.04 |
+| psrr_1m at 0.1 / 10 mA (dB, stretch) | 20.07 / 33.30 | 19.25 / 33.17 |
+| phase margin at 0.1 / 1 / 10 mA (deg) | 54.00 / 50.68 / 51.00 | 54.21 / 50.50 / 50.63 |
+| undershoot / overshoot (mV) | 118.5 / 27.7 | 120.2 / 27.5 |
+| startup settle_us / peak (V) | 14.80 / 1.2006 | 15.56 / 1.2006 |
+| ready_release (V) | 1.300 | 1.398 |
 
-The bias start-up figure moves because of where the 2% band lies, not because the core starts later. In both netlists the beta multiplier runs from about 6 us, and its current then climbs slowly with VIN until the ramp ends. The wiring capacitance on pb and nb (13 to 23 fF to VSS) adds about 1% of displacement current during the ramp, so at 10 us the extracted current is 2.04% above its final value against 0.68% on the schematic, and the figure moves to the end of the ramp.
+The bias start-up figure depends on where the 2% band lies more than on when the core starts. In both netlists the beta multiplier runs from about 6 us, and its current then climbs slowly with VIN until the ramp ends. The wiring capacitance on pb and nb (11 to 22 fF to VSS) adds displacement current during the ramp. On an earlier revision of this layout, without the guard ring, the current at 10 us lay 2.04% above its final value (0.68% on the schematic), so the figure moved to the end of the ramp (10.0 us at tt). A small change in the wiring can move it back and forth between about 6 us and 10 us.
+
+The trim bench (vout_trimmed) stops at its power-up on the extracted core, and it stops in the same way on the schematic at the base revision of this branch. Its ngspice session reads the [spice] init line of signoff/thrim.toml (optran 0 0 0 ...), so the power-up's operating point falls back to a transient op, which the bench treats as a failure. In a scratch copy without that line, `signoff sim signoff/thrim.toml trim --corner tt --samples 0` gives an error of 0.118% on the extracted core and 0.118% on the schematic. The bench and the init line were left as they are here.
 
 ## Traps met
 
