@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all generated gmid ladder layout layout-plot test stress run signoff signoff-core pending check clean
+.PHONY: all generated gmid ladder layout layout-plot headroom test stress rules run signoff signoff-core pending check clean
 
 all: generated
 
@@ -24,11 +24,19 @@ layout:
 layout-plot: layout
 	klayout -zz -r layout/plot.py
 
+# Vds - Vdsat of the amplifier's devices at the four corners and three loads, on the schematic
+headroom:
+	$(SIGNOFF) sim design/amplifier/headroom.toml headroom --schematic --corner tt,slow_cold,fast_hot,fast_hot_1v8 --at iload=1e-4,1e-3,1e-2 -j 2
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 stress:
 	$(PYTHON) tools/stress.py
+
+# Own measurement of LU.b and the wide-metal spacing rules on the drawn core
+rules: layout
+	$(PYTHON) tools/rules.py build/layout/thrim_core.gds --cell thrim_core
 
 # The main job: the regulator powers the clocked logic at typical
 run:
@@ -48,6 +56,7 @@ pending:
 check: generated layout
 	git diff --exit-code -- spice/thrim_ladder.spice
 	$(MAKE) test
+	$(MAKE) rules
 	$(MAKE) stress
 	$(MAKE) signoff-core
 	$(MAKE) signoff

@@ -19,13 +19,13 @@ ROWS = [
     ("pmos", [("centroid", "xea.xm1", "xea.xm2", "xea.xm2s"),
               ("inter", "xea.xmpla", "xea.xmplb"), ("inter", "xea.xmpca", "xea.xmpcb"),
               ("one", "xea.xmtail"), ("one", "xea.xmpd"), ("one", "xea.xmpvcn"), ("one", "xea.xmvcp")]),
-    ("pmos", [("one", "xbias.xmp1"), ("one", "xbias.xmp2"), ("one", "xbias.xmstat"), ("one", "xbias.xmrt"),
+    ("pmos", [("one", "xbias.xmp1"), ("one", "xbias.xmp2"), ("one", "xbias.xmstat"), ("one", "xbias.xmcas"), ("one", "xbias.xmrt"),
               ("one", "xbias.xmpbu"), ("one", "xbias.xmprd"), ("one", "xbias.xmss"), ("one", "xbias.xmh1"),
               ("one", "xbias.xmh2"), ("one", "xbias.xmh5"), ("one", "xbias.xmcl1"), ("one", "xbias.xmcl2"),
               ("one", "xbias.xmcl3"), ("one", "xbias.xmdl"), ("one", "xbias.xmrp"),
               ("res", "xbias.xrb", 10), ("res", "xea.xrf", 20)]),
     ("nmos", [("one", "xea.xmnd"), ("one", "xea.xmnpd"), ("one", "xea.xmnvcp"), ("one", "xea.xmvcn"),
-              ("one", "xbias.xmn1"), ("one", "xbias.xmn2"), ("one", "xbias.xmn3"), ("one", "xbias.xmsu2"),
+              ("one", "xbias.xmn1"), ("one", "xbias.xmcasp"), ("one", "xbias.xmn2"), ("one", "xbias.xmn3"), ("one", "xbias.xmsu2"),
               ("one", "xbias.xmsu3"), ("one", "xbias.xmoff"), ("one", "xbias.xmnr"), ("one", "xbias.xmrsw"),
               ("one", "xbias.xmrs1"), ("one", "xbias.xmrs2"), ("one", "xbias.xmrs3"), ("one", "xbias.xmdi"),
               ("one", "xbias.xmh3"), ("one", "xbias.xmh4"), ("one", "xbias.xmh6"), ("one", "xbias.xmssd"),
@@ -34,10 +34,10 @@ ROWS = [
 ]
 
 # Capacitors lie over the rows on Metal5 and TopMetal1: the channel that their tabs reach, and their left edge.
-# Cc (xcc) drops into the channel over the input pair, so fbo stays short.
+# Cc (xcc1, xcc2) drops into the channel over the input pair, so fbo stays short.
 CAPS = [
-    ("xbias.xcss", 0, 0.0), ("xbias.xcrdb", 0, 50.0), ("xbias.xcpbn", 0, 62.0),
-    ("xea.xcc", 2, 0.0), ("xea.xcf", 2, 74.0),
+    ("xbias.xcss", 0, 0.0), ("xbias.xcrdb", 0, 50.0), ("xbias.xcpbn", 0, 62.0), ("xea.xcf", 0, 74.0),
+    ("xea.xcc1", 2, 0.0), ("xea.xcc2", 2, 60.0),
 ]
 
 PORTS = "VIN VSS VREF FB VOUT GATE SENSE RAIL ENA ENB PUB".split()
