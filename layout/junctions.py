@@ -21,6 +21,15 @@ def transistors(lines):
             yield words[0], words[1:5], words[5], {k: v for k, v in (w.split("=") for w in words[6:] if "=" in w)}
 
 
+def instance_nets(instance):
+    """The nets that thrim_core wires to one of its two subcircuits."""
+    for line in open("spice/thrim_core.spice"):
+        words = line.split()
+        if words and words[0] == instance:
+            return words[1:-1]
+    raise SystemExit("spice/thrim_core.spice has no instance %s" % instance)
+
+
 def main():
     args = [a for a in sys.argv[1:] if not a.startswith("--")]
     extracted = open(args[0] if args else EXTRACTED).read().splitlines()
@@ -40,8 +49,7 @@ def main():
             if line.startswith(".subckt"):
                 ports = line.split()[2:]
         inner = {p: p for p in ports}
-        core_ports = {"xbias": "VIN VSS VREF RAIL ENA ENB SENSE ss PUB",
-                      "xea": "VIN VSS VREF FB ss VOUT GATE SENSE"}[prefix].split()
+        core_ports = instance_nets(prefix)
         outer = dict(zip(ports, core_ports))
         rewritten = []
         for line in text.splitlines():

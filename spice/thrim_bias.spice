@@ -22,7 +22,7 @@ xmoff nb ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xmstat ISTAT pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Static currents for the amplifier's cascode bias diodes, 1.6 uA into VCN and 0.1 uA out of VCP
-xmcas VCN pb VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u
+xmcas VCN pb VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmcasp VCP nb VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * RAIL-referenced mirror, 0.25 uA, for the ready comparator load and the soft-start

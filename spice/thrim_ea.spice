@@ -30,14 +30,14 @@ xmnb fbo nbf VSS VSS sg13_hv_nmos w=60u l=2u ng=20 as=11.4p ad=11.4p ps=67.6u pd
 
 * NMOS cascodes, I_d each. Wide, so they stay near weak inversion (gm/ID 12 to 16 at 10 mA) and the
 * folding pole gm_c/Cc stays above the crossover; the extra width adds little to fbo beside Cc.
-xmcna xm VCN fa VSS sg13_hv_nmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=336u pd=336u
-xmcnb GATE VCN fbo VSS sg13_hv_nmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=336u pd=336u
+xmcna xm VCN fa VSS sg13_hv_nmos w=160u l=1u ng=16 as=45.4p ad=30.4p ps=269.1u pd=166.1u
+xmcnb GATE VCN fbo VSS sg13_hv_nmos w=160u l=1u ng=16 as=42.4p ad=30.4p ps=248.5u pd=166.1u
 
 * Wide-swing PMOS cascode mirror, I_d each
 xmpla ya xm VIN VIN sg13_hv_pmos w=96u l=2u ng=8 as=21.8p ad=18.2p ps=123.6u pd=99.04u
 xmplb yb xm VIN VIN sg13_hv_pmos w=96u l=2u ng=8 as=18.2p ad=18.2p ps=99.04u pd=99.04u
-xmpca xm VCP ya VIN sg13_hv_pmos w=48u l=0.5u ng=4 as=16.3p ad=16.3p ps=100u pd=100u
-xmpcb GATE VCP yb VIN sg13_hv_pmos w=48u l=0.5u ng=4 as=16.3p ad=16.3p ps=100u pd=100u
+xmpca xm VCP ya VIN sg13_hv_pmos w=48u l=0.5u ng=4 as=16.3p ad=9.12p ps=98.72u pd=49.52u
+xmpcb GATE VCP yb VIN sg13_hv_pmos w=48u l=0.5u ng=4 as=12.7p ad=9.12p ps=74.12u pd=49.52u
 
 * NMOS cascode bias. The diode carries I_d/32 plus 1.6 uA of static current from the bias cell
 * (port VCN), because a diode ratio alone leaves the sinks only a few Vt in weak inversion. The
@@ -48,8 +48,8 @@ xmvcn VCN VCN VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * PMOS cascode bias, I_d/8 plus 0.1 uA of static current (port VCP) out of a diode at about 5 times
 * the cascodes' current density. The gate sits only 0.38 V below VIN at 0.1 mA, fast and hot, so
 * mirror and cascode share about 0.1 V of margin there; the static part gives it to the mirror.
-xmnvcp VCP nbf VSS VSS sg13_hv_nmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=13u pd=13u
-xmvcp VCP VCP VIN VIN sg13_hv_pmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmnvcp VCP nbf VSS VSS sg13_hv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmvcp VCP VCP VIN VIN sg13_hv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * Cascode compensation from VOUT into the folding node, 9.5 pF. Against the gate's capacitance it
 * sets both the undershoot and the crossover: 10 pF gave 120 mV and 46 deg, 9 pF 126 mV and 49.5 deg.
