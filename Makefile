@@ -1,8 +1,9 @@
 # Thrim: build, test and sign off
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all generated gmid ladder headroom test stress rules run signoff pending check clean
+.PHONY: all generated gmid ladder layout layout-plot headroom test stress rules run signoff signoff-core pending check clean
 
 all: generated
 
@@ -14,6 +15,14 @@ ladder:
 
 gmid:
 	$(PYTHON) design/gmid/gmid.py
+
+# The drawn core, written to build/layout/thrim_core.gds (never committed)
+layout:
+	$(PYTHON_EXE) layout/thrim_core.py
+
+# Picture of the drawn core, doc/thrim_core_layout.png (committed with its script)
+layout-plot: layout
+	klayout -zz -r layout/plot.py
 
 # Vds - Vdsat of the amplifier's devices at the four corners and three loads, on the schematic
 headroom:
@@ -33,19 +42,23 @@ rules: layout
 run:
 	$(SIGNOFF) sim signoff/thrim.toml run --corner tt
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run signoff/thrim.toml
+
+signoff-core: layout
+	$(SIGNOFF) run signoff/thrim_core.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # What CI runs: rebuild, compare the generated files, test, own checks, sign-off, open items
-check: generated
+check: generated layout
 	git diff --exit-code -- spice/thrim_ladder.spice
 	$(MAKE) test
 	$(MAKE) rules
 	$(MAKE) stress
+	$(MAKE) signoff-core
 	$(MAKE) signoff
 	$(MAKE) pending
 
