@@ -14,8 +14,8 @@ The transistors sit in five rows, from the bottom:
 |---|---|
 | 0 | Folding sinks xmna/xmnb, NMOS cascodes xmcna/xmcnb |
 | 1 | Input pair xm1, xm2, xm2s in their own well on tail, PMOS mirror xmpla/xmplb and its cascodes, tail source, PMOS cascode and tail biases |
-| 2 | Bias PMOS (beta multiplier, ready replicas, run/hold gates, soft-start source, pull-up drive and clamp), xmrp in its own well on rna, then the rppd resistors xrb and xrf |
-| 3 | Amplifier bias NMOS (xmnd, xmnpd, xmnvcp, xmvcn) and the bias NMOS |
+| 2 | Bias PMOS (beta multiplier, static currents for the amplifier, ready replicas, run/hold gates, soft-start source, pull-up drive and clamp), xmrp in its own well on rna, then the rppd resistors xrb and xrf |
+| 3 | Amplifier bias NMOS (xmnd, xmnpd, xmnvcp, xmvcn) and the bias NMOS, with xmcasp |
 | 4 | The long gates, xmsu1 (l = 100 um) and xmpbd (l = 40 um) |
 
 In every transistor group the drains and sources go up on Metal1 to one Metal3 line per net, and the gates go down through poly contacts to one Metal2 line per net. A routing channel of Metal3 tracks lies under each row. Drops reach a channel on Metal2 from the row below and on Metal4 from the row above, so the two never cross. A net that appears in several channels gets a vertical Metal4 spine in a column that no drop uses, and nets whose spans do not overlap share a track.
@@ -30,17 +30,17 @@ The folding sinks xmna/xmnb and the mirror xmpla/xmplb are interdigitated in dra
 
 ## Capacitors
 
-The MIM capacitors lie over the rows on Metal5 and TopMetal1. xcss, xcrdb and xcpbn sit over rows 0 to 2, and xcc and xcf over rows 2 to 4. The first terminal of each cap_cmim is the top plate, reached by a TopMetal1 tab, a TopVia1 and a Metal5 island. The second terminal is the bottom plate on Metal5, reached by a Metal5 tab. Both tabs drop on Metal4 into the channel under the capacitor.
+The MIM capacitors lie over the rows on Metal5 and TopMetal1. xcss, xcrdb, xcpbn and xcf sit over rows 0 to 2, and the two halves of Cc over rows 2 to 4. Cc is two devices of 4.75 pF because the kit allows at most 5625 um² in one MIM device (rule MIM.g). The first terminal of each cap_cmim is the top plate, reached by a TopMetal1 tab, a TopVia1 and a Metal5 island. The second terminal is the bottom plate on Metal5, reached by a Metal5 tab. Both tabs drop on Metal4 into the channel under the capacitor.
 
 | Capacitor | Top plate | Bottom plate |
 |---|---|---|
-| xcc (Cc, 7 pF) | fbo | VOUT |
+| xcc1, xcc2 (Cc, 9.5 pF) | fbo | VOUT |
 | xcf | nbf | VSS |
 | xcss | ss | VSS |
 | xcpbn | pbn | VSS |
 | xcrdb | RAIL | rdb |
 
-The tabs of xcc drop into the channel over the input pair, so fbo stays short. In the extraction fbo carries 87 fF of wiring, which costs about 0.2 deg of phase margin at 2.4 deg per pF. The VOUT plate of xcc lies over the bias rows, and its largest coupling to a bias net is 12 fF (to RAIL).
+The tabs of xcc1 and xcc2 drop into the channel over the input pair, so fbo stays short. In the extraction (`signoff extract signoff/thrim_core.toml thrim_core`) fbo carries 121 fF of wiring, which costs about 0.3 deg of phase margin at 2.4 deg per pF. The VOUT plates of Cc lie over the bias rows, and their largest coupling to a bias net is 13 fF (to RAIL).
 
 ## Area and sign-off
 
