@@ -1,8 +1,9 @@
 # Thrim: build, test and sign off
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all generated gmid ladder test stress crossings run signoff pending check clean
+.PHONY: all generated gmid ladder layout layout-plot headroom test stress rules crossings extract run signoff signoff-core pending check clean
 
 all: generated
 
@@ -15,6 +16,18 @@ ladder:
 gmid:
 	$(PYTHON) design/gmid/gmid.py
 
+# The drawn core, written to build/layout/thrim_core.gds (never committed)
+layout:
+	$(PYTHON_EXE) layout/thrim_core.py
+
+# Picture of the drawn core, doc/thrim_core_layout.png (committed with its script)
+layout-plot: layout
+	klayout -zz -r layout/plot.py
+
+# Vds - Vdsat of the amplifier's devices at the four corners and three loads, on the schematic
+headroom:
+	$(SIGNOFF) sim design/amplifier/headroom.toml headroom --schematic --corner tt,slow_cold,fast_hot,fast_hot_1v8 --at iload=1e-4,1e-3,1e-2 -j 2
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -23,25 +36,38 @@ stress:
 
 # Outside CI: the short benches at the crossings of process, passives, temperature and VIN,
 # and the slow VIN ramps; writes doc/crossings.md
-crossings:
+crossings: extract
 	$(PYTHON) tools/crossings.py -j 2
+
+# The drawn core's extracted netlist, build/extracted/thrim_core.spice, for runs outside sign-off
+extract: layout
+	$(SIGNOFF) extract signoff/thrim_core.toml thrim_core
+
+# Own measurement of LU.b and the wide-metal spacing rules on the drawn core
+rules: layout
+	$(PYTHON) tools/rules.py build/layout/thrim_core.gds --cell thrim_core
 
 # The main job: the regulator powers the clocked logic at typical
 run:
 	$(SIGNOFF) sim signoff/thrim.toml run --corner tt
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run signoff/thrim.toml
+
+signoff-core: layout
+	$(SIGNOFF) run signoff/thrim_core.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # What CI runs: rebuild, compare the generated files, test, own checks, sign-off, open items
-check: generated
+check: generated layout
 	git diff --exit-code -- spice/thrim_ladder.spice
 	$(MAKE) test
+	$(MAKE) rules
 	$(MAKE) stress
+	$(MAKE) signoff-core
 	$(MAKE) signoff
 	$(MAKE) pending
 

@@ -127,6 +127,10 @@ def read_config(path=CONFIG):
         raise CrossingError(f"{path}: {error}") from error
     files = []
     for cell in config.get("cell", []):
+        if cell.get("layout"):
+            # A drawn cell runs as sign-off runs it, from its extracted netlist (make extract)
+            files.append(ROOT / "build" / "extracted" / f"{cell['name']}.spice")
+            continue
         schematic = cell.get("schematic", [])
         files += [ROOT / name for name in ([schematic] if isinstance(schematic, str) else schematic)]
     if not files:
@@ -319,6 +323,11 @@ def main(argv=None):
         spice_options, init, files, rows = read_config()
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
+        return 2
+    missing = [path for path in files if not path.is_file()]
+    if missing:
+        print(f"crossings: {missing[0].relative_to(ROOT)} is missing (make extract writes a drawn cell's netlist)",
+              file=sys.stderr)
         return 2
     base = Path(options.folder).resolve()
     started = time.strftime("%Y-%m-%d %H:%M", time.gmtime())

@@ -2,7 +2,7 @@
 
 Thrim is a capacitor-less low-dropout regulator, a hard macro on IHP SG13G2, that makes the 1.2 V core supply of a microcontroller from a 1.8 to 3.6 V input. Its only output capacitor is the core's own 1 nF of cap_cmim decoupling, and it powers the core's switching logic directly. After a one-point production trim at 27 C, 3.3 V and 1 mA the output is held within 1.5% of 1.200 V over -40 to 105 C, the whole input range and loads from 0.1 to 10 mA.
 
-A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives the gate of an sg13_hv PMOS pass device. Its tail and folding currents follow a 1/430 replica of the pass current (adaptive bias), and its 7 pF compensation capacitor returns VOUT into the low-impedance folding node (cascode compensation), so the loop stays stable while the output pole moves a hundredfold with load. The output is set by an rppd ladder with 32 taps, 0.39% apart, which a Gray-coded tree of sg13_hv switches passes to the amplifier.
+A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives the gate of an sg13_hv PMOS pass device. Its tail and folding currents follow a 1/430 replica of the pass current (adaptive bias), and its 9.5 pF compensation capacitor returns VOUT into the low-impedance folding node (cascode compensation), so the loop stays stable while the output pole moves a hundredfold with load. The output is set by an rppd ladder with 32 taps, 0.39% apart, which a Gray-coded tree of sg13_hv switches passes to the amplifier.
 
 ## Block diagram
 
@@ -24,7 +24,7 @@ A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives t
 
 | Cell | File | Contents |
 |---|---|---|
-| thrim_core | spice/thrim_core.spice, thrim_bias.spice, thrim_ea.spice | Bias, start-up, ready detector, soft-start, error amplifier |
+| thrim_core | spice/thrim_core.spice, thrim_bias.spice, thrim_ea.spice; drawn by layout/thrim_core.py (`make layout`) | Bias, start-up, ready detector, soft-start, error amplifier |
 | thrim_pass | spice/thrim_pass.spice | Pass device (3000 um), sense replica, gate pull-up |
 | thrim_ladder | spice/thrim_ladder.spice | rppd ladder and tap tree, typed out by design/ladder/ladder.py |
 | thrim_trim | spice/thrim_trim.spice | Clamped logic rail, EN input, five level shifters |
@@ -82,7 +82,13 @@ bash .ci/run      # installs what the checks use, then runs make check: tests, o
 make crossings    # outside CI: short benches at process, passive, temperature and VIN crossings, and slow VIN ramps; writes doc/crossings.md
 ```
 
-`make check` rebuilds the generated netlist and compares it with the committed one, runs the tests in tests/, runs the own stress check (`make stress`), runs `signoff run` on signoff/thrim.toml and prints signoff/pending.
+`make check` rebuilds the generated netlist and compares it with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim.toml and prints signoff/pending.
+
+## Own rule check
+
+Sign-off runs the kit's whole DRC deck on the drawn core. Besides that, tools/rules.py measures two of the kit's rules on build/layout/thrim_core.gds in the project's own code: latch-up rule LU.b, and the space beside a wide line (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR). It prints one line per rule with its count of violations and the worst case, and exits non-zero on a violation or on a layout it cannot read.
+
+N+ areas and substrate ties are derived as in the kit's deck. An N+ area is Activ outside pSD and nSD.block, in the substrate (outside NWell and PWell.block), and a tie is Activ under pSD in the substrate. The kit's deck flags an N+ area only when no part of it lies within 20 um of a tie, while the specification asks that every part does, so we check every part, with the Euclidean distance. The wide-line rules are measured as the deck measures them. A line is wide where it survives shrinking and regrowing by half the width, and a space is flagged when it is below the limit over a projected run longer than the rule's run. Note that the kit's deck only checks TM2.bR when its recommended rules are enabled.
 
 ## Sign-off
 
