@@ -11,6 +11,10 @@ def test_deck_takes_the_corner_and_the_bench(tmp_path):
     corner = crossings.Corner("sf_cold_1v8", "sf", -40, 1.8)
     job = crossings.Job("psrr", "benches/psrr.sp", ("psrr_dc_db",), params={"iload": "1e-4"})
     options, init, files, _ = crossings.read_config()
+    # The drawn core's extracted netlist exists only after make extract; its schematic stands in
+    assert ROOT / "build" / "extracted" / "thrim_core.spice" in files
+    files = [path for path in files if "extracted" not in path.parts]
+    files += [ROOT / "spice" / name for name in ("thrim_bias.spice", "thrim_ea.spice", "thrim_core.spice")]
     crossings.write_deck(tmp_path, corner, job, options, init, files)
     lines = (tmp_path / "run.sp").read_text().splitlines()
 
