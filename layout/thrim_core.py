@@ -29,8 +29,8 @@ ROWS = [
               ("one", "xbias.xmsu3"), ("one", "xbias.xmoff"), ("one", "xbias.xmnr"), ("one", "xbias.xmrsw"),
               ("one", "xbias.xmrs1"), ("one", "xbias.xmrs2"), ("one", "xbias.xmrs3"), ("one", "xbias.xmdi"),
               ("one", "xbias.xmh3"), ("one", "xbias.xmh4"), ("one", "xbias.xmh6"), ("one", "xbias.xmssd"),
-              ("one", "xbias.xmpbc")]),
-    ("nmos", [("one", "xbias.xmsu1"), ("one", "xbias.xmpbd")]),
+              ("one", "xbias.xmpbc"), ("one", "xbias.xmpbd")]),
+    ("nmos", [("one", "xbias.xmsu1"), ("one", "xbias.xmoffp")]),
 ]
 
 # Capacitors lie over the rows on Metal5 and TopMetal1: the channel that their tabs reach, and their left edge.

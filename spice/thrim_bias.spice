@@ -19,7 +19,7 @@ xmn3 st nb VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmoff nb ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * While disabled a small current through the PMOS diode keeps pb, and every PMOS mirror
 * gate with it, a threshold below VIN. Left floating, pb rose to VIN - 0.15 V over drains at 0 V.
-xmoffp pb ENB VSS VSS sg13_hv_nmos w=0.15u l=100u ng=1 as=0.05p ad=0.05p ps=1.0u pd=1.0u
+xmoffp pb ENB VSS VSS sg13_hv_nmos w=0.15u l=50u ng=1 as=0.101p ad=0.101p ps=1.34u pd=1.34u
 
 * Static current for the amplifier's bias diode, 0.8 uA
 xmstat ISTAT pb VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

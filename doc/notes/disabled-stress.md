@@ -4,7 +4,7 @@ The own stress check (make stress, at ff 105 C and VIN = 3.6 V) first found the 
 
 Three devices were then still above 3.3 V while EN was low: the beta multiplier's xmp2 and xmn2 (3.45 V) and the sense replica xmsense (3.39 V). With the bias off, pb and every PMOS mirror gate on it floated to within 0.15 V of VIN, while nb was held at 0 V and the amplifier's bias diode (SENSE) rested near 0.2 V. NMOS cascodes on RAIL did not help, because they conduct once their source is at 0 V.
 
-The disabled state now keeps pb a threshold below VIN. A 0.15 um by 100 um NMOS (xmoffp in thrim_bias) from pb to VSS, gated by ENB, draws a small current through the PMOS diode xmp1 while EN is low, and is off while EN is high. xmoff still holds nb at 0 V, so the beta multiplier cannot run. The mirrors on pb pass copies of that current, which lifts SENSE through xmstat and the amplifier's bias diode. The amplifier's outputs cannot overcome the gate pull-up, so the pass device stays off.
+The disabled state now keeps pb a threshold below VIN. A 0.15 um by 50 um NMOS (xmoffp in thrim_bias) from pb to VSS, gated by ENB, draws a small current through the PMOS diode xmp1 while EN is low, and is off while EN is high. xmoff still holds nb at 0 V, so the beta multiplier cannot run. The mirrors on pb pass copies of that current, which lifts SENSE through xmstat and the amplifier's bias diode. The amplifier's outputs cannot overcome the gate pull-up, so the pass device stays off.
 
 | Device | Gate-drain while disabled, before | After |
 |---|---|---|
@@ -13,4 +13,4 @@ The disabled state now keeps pb a threshold below VIN. A 0.15 um by 100 um NMOS 
 | xpass.xmsense | 3.39 V | 3.18 V |
 | xbias.xmoffp (new) | | 2.90 V |
 
-The figures are from `make stress` (ff, 105 C, VIN 3.6 V, schematic). The worst gate-drain voltage of any device other than the disabled pass device is now 3.18 V (xmsense and xtrim.xmbt). The price is the disabled supply current, which rose from 1.9 uA to 7.0 uA in the same bench between 90 and 110 us (EN low), with 1.05 mA drawn while enabled at 1 mA. No power-down current is specified yet.
+The figures are from `make stress` (ff, 105 C, VIN 3.6 V, schematic). The worst gate-drain voltage of any device other than the disabled pass device is now 3.18 V (xmsense and xtrim.xmbt). The price is the disabled supply current, which rose from 1.9 uA to 7.0 uA in the same bench between 90 and 110 us (EN low) with a 100 um gate, and 1.05 mA was drawn while enabled at 1 mA. The gate was then shortened to 50 um, so that the device fits the drawn core's row of long gates; `make stress` still passes with the worst gate-drain voltage at 3.18 V, and the disabled current, about twice as large, was not measured again. No power-down current is specified yet.
