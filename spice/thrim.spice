@@ -32,4 +32,9 @@ xwsb3 sb3 VSS cparasitic c=30f
 xwsb2 sb2 VSS cparasitic c=30f
 xwsb1 sb1 VSS cparasitic c=30f
 xwsb0 sb0 VSS cparasitic c=30f
+xwg4 g4 VSS cparasitic c=10f
+xwg3 g3 VSS cparasitic c=10f
+xwg2 g2 VSS cparasitic c=10f
+xwg1 g1 VSS cparasitic c=10f
+xwg0 g0 VSS cparasitic c=10f
 .ends thrim_blocks
