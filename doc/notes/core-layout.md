@@ -15,8 +15,8 @@ The transistors sit in five rows, from the bottom:
 | 0 | Folding sinks xmna/xmnb, NMOS cascodes xmcna/xmcnb |
 | 1 | Input pair xm1, xm2, xm2s in their own well on tail, PMOS mirror xmpla/xmplb and its cascodes, tail source, PMOS cascode and tail biases |
 | 2 | Bias PMOS (beta multiplier, static currents for the amplifier, ready replicas, run/hold gates, soft-start source, pull-up drive and clamp), xmrp in its own well on rna, then the rppd resistors xrb and xrf |
-| 3 | Amplifier bias NMOS (xmnd, xmnpd, xmnvcp, xmvcn) and the bias NMOS, with xmcasp |
-| 4 | The long gates, xmsu1 (l = 100 um) and xmpbd (l = 40 um) |
+| 3 | Amplifier bias NMOS (xmnd, xmnpd, xmnvcp, xmvcn) and the bias NMOS, with xmcasp and xmpbd (l = 40 um) |
+| 4 | The long gates, xmsu1 (l = 100 um) and xmoffp (l = 50 um) |
 
 In every transistor group the drains and sources go up on Metal1 to one Metal3 line per net, and the gates go down through poly contacts to one Metal2 line per net. A routing channel of Metal3 tracks lies under each row. Drops reach a channel on Metal2 from the row below and on Metal4 from the row above, so the two never cross. A net that appears in several channels gets a vertical Metal4 spine in a column that no drop uses, and nets whose spans do not overlap share a track.
 
@@ -44,7 +44,7 @@ The tabs of xcc1 and xcc2 drop into the channel over the input pair, so fbo stay
 
 ## Area and sign-off
 
-`signoff run signoff/thrim_core.toml` on this revision gives thrim_core.area_um2 = 19842 um² (147.0 um by 135.0 um), inside the plan's 0.02 mm². The kit's DRC deck finds no error, LVS matches 60 devices and 11 ports, and the planted fault is caught. The core_bias_startup row (the extracted core with its neighbours as schematic, 10 us VIN ramp, limit 20 us) gives 6.2 us at tt, 11.0 us at slow_cold and 6.3 us at fast_hot, so the run ends in SIGNOFF PASS. Mismatch was not simulated.
+`signoff run signoff/thrim_core.toml` on this revision gives thrim_core.area_um2 = 19618 um² (about 157 um by 125 um), just inside the plan's 0.02 mm². The kit's DRC deck finds no error, LVS matches 74 devices and 11 ports, and the planted fault is caught. The core_bias_startup row (the extracted core with its neighbours as schematic, 10 us VIN ramp, limit 20 us) gives 10.0 us at tt, 10.8 us at slow_cold and 5.4 us at fast_hot, so the run ends in SIGNOFF PASS. Mismatch was not simulated. That start-up at slow_cold stopped with a time step too small on the code line g4 until the code lines g4 to g0 got their estimated wire loads (10 fF each) in the top level.
 
 The schematic's as, ad, ps and pd are those of the drawing, written by `python3 layout/junctions.py build/extracted/thrim_core.spice --write` from the extracted netlist. Fingers that share a diffusion strip share its area, so the multi-finger devices dropped from 0.34 um times w to about 0.19 um times w per terminal.
 
