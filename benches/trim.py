@@ -63,16 +63,7 @@ def stdcell_file(netlist_text, run_dir):
         return None
 
     kit = Path(environment("PDK_ROOT")) / STDCELLS
-    blocks, current = {}, None
-    for line in kit.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            current = words[1].lower()
-            blocks[current] = []
-        if current is not None:
-            blocks[current].append(line)
-            if words and words[0].lower() == ".ends":
-                current = None
+    blocks = ngspice.subcircuit_blocks(kit.read_text())
 
     absent = [name for name in missing if name not in blocks]
     if absent:

@@ -133,6 +133,21 @@ def subcircuit_names(text):
     return defined, used
 
 
+def subcircuit_blocks(text):
+    """Each subcircuit of a netlist as its lines, from .subckt to .ends, by lowercase name."""
+    blocks, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower()
+            blocks[current] = []
+        if current is not None:
+            blocks[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    return blocks
+
+
 _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,

@@ -14,6 +14,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from thrim import ngspice  # noqa: E402
 CONFIG = ROOT / "signoff" / "thrim.toml"
 REPORT = ROOT / "doc" / "crossings.md"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -146,16 +149,7 @@ def stdcell_file(folder, sources):
     used = set()
     for path in sources:
         used |= set(re.findall(r"\bsg13g2_\w+", path.read_text().lower()))
-    blocks, current = {}, None
-    for line in STDCELLS.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            current = words[1].lower()
-            blocks[current] = []
-        if current is not None:
-            blocks[current].append(line)
-            if words and words[0].lower() == ".ends":
-                current = None
+    blocks = ngspice.subcircuit_blocks(STDCELLS.read_text())
     lines = ["* The kit's sg13g2 cells that the deck uses, copied by tools/crossings.py"]
     for name in sorted(used & set(blocks)):
         lines += blocks[name]
