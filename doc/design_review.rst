@@ -68,8 +68,8 @@ its severity, the fix, and the test or run that covers it now. Figures come from
    * - R11
      - Input-pair headroom checked at fb = 0.6 V and static current only.
      - Minor
-     - Input pair in weak inversion at every load (I_d/8 each), tail sized for its 10 mA current.
-     - Row line_1v8 at slow_cold (1.8 V, 10 mA) and the trim sweep at 1.8 V.
+     - Input pair at I_d/4 each, in weak inversion at 0.1 mA and moderate inversion at 10 mA (gm/ID 6 to 8), tail sized for its 10 mA current; the tail keeps 66 mV above its Vdsat at 1.8 V, 10 mA, slow_cold.
+     - Row line_1v8 at slow_cold (1.8 V, 10 mA), the trim sweep at 1.8 V, and ``make headroom`` (Vds - Vdsat of the amplifier's devices, schematic, four corners and three loads).
    * - R12
      - Error budget over its own target and without a mismatch term.
      - Minor

@@ -17,3 +17,7 @@ With abstol at 1 pA, Newton did not settle the 10 mA pass current to within its 
 ## Bistable nodes
 
 The beta multiplier, the ready latch, the soft-start node and the rail reference of thrim_trim each have a second, dead solution. benches/rig.spice gives nodesets for them, and ngspice's transient operating point runs for 100 us (init in signoff/thrim.toml) where Newton still fails, which is long enough for the soft-start to finish.
+
+## The code buffer's inner node on the extracted core
+
+With the extracted core in place, the ramped transient operating point stopped with a time step too small at slow_cold in the line bench, in the loop bench at 0.1 and 1 mA and in the PSRR bench at 10 mA, each time on the inner node of the sg13g2_buf_1 in thrim_code (xcode.xbuf4.net1). That node sits between two gates powered from VOUT, which is near 0 V early in the ramp, so nothing but gmin holds it. A slower supply ramp, a larger gmin and Newton first did not help (Newton first found VOUT at 0 V at 1.8 V). A shunt of 1e12 ohm on every node (rshunt in the configuration's options) lets all four runs complete: 0.0045% line deviation, 71.0 dB PSRR at DC and 54.7 and 47.1 deg of phase margin at 0.1 and 1 mA, in single runs of the same decks. The shunt leaks 1.2 pA at 1.2 V, against 1 uA and more in every branch it touches, and it loads the gate node (about 1 Gohm) by 0.1%.
