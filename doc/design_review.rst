@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed by reading, against the specification and its locked limits, before any
-circuit was drawn. A second reading added two cases. Each finding below gives the failing case,
-its severity, the fix, and the test or run that covers it now. Figures come from
-``signoff run signoff/thrim.toml`` on the schematic unless a row says otherwise.
+circuit was drawn. A second reading added two cases, and a review of the first cut added F1 to
+F10. Each finding below gives the failing case, its severity, the fix, and the test or run that
+covers it now. Figures come from ``signoff run signoff/thrim.toml`` with the extracted core and the
+other cells on the schematic, at the four corners, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -19,12 +20,12 @@ its severity, the fix, and the test or run that covers it now. Figures come from
      - Line and DC PSRR budgeted on loop gain leave about 34 dB and 25 mV at 1.8 V, 10 mA, slow and cold.
      - Serious
      - Amplifier gain and PSRR budgeted as beta*A_ea/(1 - a_g).
-     - Rows psrr_dc and line_1v8 at every corner (worst 51.7 dB at fast_hot and 0.1 mA, and 0.011% at slow_cold). The amplifier's own gain is printed by the loop bench as ea_gain_db: 44 to 62 dB, and 54 dB at slow_cold and 10 mA, short of the plan's 60 dB target, while the rows that the target serves are met.
+     - Rows psrr_dc and line_1v8 at every corner (worst 54.4 dB at fast_hot and 0.1 mA, and 0.0045% at slow_cold). The amplifier's own gain is printed by the loop bench as ea_gain_db: 59.6 dB at slow_cold and 10 mA, just short of the plan's 60 dB target, while the rows that the target serves are met.
    * - R2
      - PSRR at 100 kHz and 0.1 mA at 14 to 19 dB without a gate-to-VIN capacitor.
      - Serious
-     - Not taken: the 5 pF gate-to-VIN capacitor raised the undershoot to 198 mV. Without it PSRR at 100 kHz is 29.9 dB at tt, 31.6 dB at slow_cold and 30.0 dB at fast_hot.
-     - Row psrr_100k at every corner. Binding on the extracted core, which is not drawn yet (pending).
+     - Not taken: the 5 pF gate-to-VIN capacitor raised the undershoot to 198 mV. Without it PSRR at 100 kHz is 28.5 dB or more at every corner and load.
+     - Row psrr_100k at every corner on the extracted core (worst 28.5 dB at fast_hot and 0.1 mA).
    * - R3
      - One series injection at the gate reads about 39 dB where the loop gain is 0 dB.
      - Serious
@@ -34,12 +35,12 @@ its severity, the fix, and the test or run that covers it now. Figures come from
      - Separate adaptive devices shift the offset by 3 to 4 mV sigma between loads.
      - Serious
      - The sense current joins the static current in one bias diode, and every branch mirrors it.
-     - Row vout_trimmed with 10 mismatch seeds, swept over 0.1, 1 and 10 mA (worst 0.64% at slow_cold).
+     - Row vout_trimmed with 10 mismatch seeds, swept over 0.1, 1 and 10 mA (worst 0.46% at fast_hot, 90 trims on the extracted core).
    * - R5
      - A gate slewing evenly over the 1 us edge leaves 1.5 to 2 nC missing.
      - Serious
-     - Cascode compensation moves the gate with VOUT (Cc about twice the gate's capacitance at 0.1 mA), the adaptive tail follows within the edge.
-     - Rows undershoot and overshoot at every corner (worst 134 and 37 mV at fast_hot). Binding on the extracted core (pending).
+     - Cascode compensation moves the gate with VOUT (Cc of 9.5 pF, about 2.5 times the gate's capacitance at 0.1 mA); the probe of F2 shows Cc carrying nearly all of the gate's charge in the dip.
+     - Rows undershoot and overshoot at every corner on the extracted core (worst 122.6 and 53.0 mV at fast_hot_1v8).
    * - R6
      - Gates see 3.6 V at the top of the VIN range.
      - Serious
@@ -83,8 +84,28 @@ its severity, the fix, and the test or run that covers it now. Figures come from
    * - S2
      - Rows that the specification binds on the extracted layout pass on the schematic.
      - Serious
-     - psrr and load_step run in the core's own analog configuration with the extracted core in place.
-     - Not built yet: the drawn core. Until then these rows stand in signoff/pending under their own keys.
+     - thrim_core is drawn (layout/thrim_core.py) with its own analog configuration, and thrim.toml simulates the extracted core in every bench.
+     - signoff/thrim_core.toml (DRC, LVS, core_bias_startup) and rows psrr_dc, psrr_100k, undershoot and overshoot on the extracted core at the four corners.
+   * - F1
+     - The load-step bench stepped a conductance and gave back about 11% of the load in the dip.
+     - Serious
+     - The bench draws the stepped current exactly while VOUT is above 1 V.
+     - Rows undershoot and overshoot (figures under R5).
+   * - F2
+     - The undershoot missed at fast_hot_1v8 (157.5 mV) and had 6 mV left at fast_hot, on the schematic.
+     - Serious
+     - Cc 7 to 9.5 pF, NMOS cascodes four times wider, input pair at W/L 25 (note on the load-step margin, five recorded attempts). 122 mV on the schematic against the 120 mV target, 2 mV over it.
+     - Row undershoot on the extracted core: 122.6 mV at fast_hot_1v8, 115.3 mV at fast_hot; rows phase_margin and phase_margin_mid (worst 47.1 deg at slow_cold and 1 mA, extracted, against the plan's 52 deg target).
+   * - F3
+     - The folding sinks sat at the triode edge at slow_cold (0.062 V against 0.094 V at 0.1 mA).
+     - Serious
+     - 1.6 uA of static current into the NMOS cascode bias diode, 0.1 uA out of the PMOS one, and a wider PMOS diode.
+     - ``make headroom`` on the schematic: the sinks keep 0.12 V or more above Vdsat at 0.1 to 10 mA, and no amplifier device has less than 30 mV at the four corners (note on the amplifier headroom).
+   * - F4
+     - The phase margin falls about 2.4 deg per pF on fbo.
+     - Serious
+     - Cc's bottom plates on VOUT and top plates on fbo, dropped into the channel over the input pair; fbo carries 121 fF of wiring in the extraction.
+     - Row phase_margin_mid on the extracted core: 47.1 deg at slow_cold and 1 mA against 47.8 deg on the schematic.
    * - F5
      - The run bench judged from 0.35 us, gave each trim step 300 ns, and stopped at the first step at ff, 105 C, 1.8 V.
      - Serious
@@ -98,10 +119,20 @@ its severity, the fix, and the test or run that covers it now. Figures come from
    * - F7
      - The operating point fails away from the three corners with the unramped transient op.
      - Serious
-     - Ramped transient op in the configuration; the trim bench tries Newton first, the run bench powers up inside its transient.
-     - Every bench but load_step and loop at fast_hot_1v8 and slow_cold; make crossings at twelve crossings.
+     - Ramped transient op in the configuration and a 1e12 ohm shunt on every node, which the extracted core needed at slow_cold (note on the operating point); the trim bench tries Newton first, the run bench powers up inside its transient.
+     - The whole sign-off run at the four corners; make crossings at twelve crossings (doc/crossings.md).
    * - F9
      - The start-up bench judged settling against its own final value.
      - Minor
      - Settled means within 1% of the final value and of 1.200 V.
-     - Row startup_settle (27.4 us at slow_cold).
+     - Row startup_settle (31.7 us at slow_cold, extracted core).
+   * - F8
+     - Comments and notes disagreed with the simulation (amplifier Vsg and currents, cascode current ratio, R11).
+     - Minor
+     - thrim_ea's comments rewritten from operating points of the present circuit; the note on loop stability and row R11 mended.
+     - Read against ``make headroom`` and the operating-point tables of the note on the amplifier headroom.
+   * - F10
+     - The 10 to 0.1 mA release rings (+28 then -27 mV at about 1 MHz).
+     - Minor
+     - Explained in the note on the release ringing: the amplifier still runs at its 10 mA bias when the edge ends, and the filtered sense line decays over about 1 us.
+     - Row overshoot (53.0 mV at fast_hot_1v8, extracted core); a curve of the datasheet later.
