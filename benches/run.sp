@@ -4,9 +4,11 @@ Thrim main function: the regulator powers clocked logic while the trim steps acr
 
 * VIN ramps from 0 in 10 us and the regulator starts up on its own, with the logic in reset and
 * the clock stopped. The clock starts at tclk0 and the error is judged from that first edge to the
-* end. Each trim step gets tsettle before VOUT is held to its new target. The clock runs at 20 MHz
-* rather than the core's 50 MHz to bound the CPU time, since every clock cycle costs about a second.
-.param tclk=50n tclk0=40u tstep1={tclk0+1.5u} tstep2={tclk0+3.1u} tsettle=0.8u tend={tclk0+4.7u}
+* end. Each trim step gets tsettle before VOUT is held to its new target. The clock runs at 10 MHz
+* rather than the core's 50 MHz to bound the CPU time: with the extracted core every cycle costs
+* several seconds, and at 20 MHz the run at slow_cold did not finish in 20 minutes. The start-up
+* settles within 1% by 32 us at slow_cold, so the clock starts at 36 us.
+.param tclk=100n tclk0=36u tstep1={tclk0+1.5u} tstep2={tclk0+3.1u} tsettle=0.8u tend={tclk0+4.7u}
 
 * Supply, reference through 10 kohm, enable through 1 kohm
 vin vin 0 pwl(0 0 10u {vdd})

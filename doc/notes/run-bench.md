@@ -49,13 +49,13 @@ The bench now works as follows.
 
 | Phase | Time | Limit on VOUT |
 |---|---|---|
-| Power-up, logic in reset, clock stopped | 0 to 40 us | not judged |
-| Logic running at t = 0 | 40 to 41.5 us | 1.200 V |
-| Step to t = -1, settling | 41.5 to 42.3 us | between 1.200 V and 1.1953 V |
-| t = -1 | 42.3 to 43.1 us | 1.1953 V |
-| Step back to t = 0, settling | 43.1 to 43.9 us | between 1.1953 V and 1.200 V |
-| t = 0 | 43.9 to 44.7 us | 1.200 V |
+| Power-up, logic in reset, clock stopped | 0 to 36 us | not judged |
+| Logic running at t = 0 | 36 to 37.5 us | 1.200 V |
+| Step to t = -1, settling | 37.5 to 38.3 us | between 1.200 V and 1.1953 V |
+| t = -1 | 38.3 to 39.1 us | 1.1953 V |
+| Step back to t = 0, settling | 39.1 to 39.9 us | between 1.1953 V and 1.200 V |
+| t = 0 | 39.9 to 40.7 us | 1.200 V |
 
-error_pct is the largest distance of VOUT from its limit, in percent of 1.2 V, from the first clock edge to the end. During a settling window VOUT may lie anywhere between the two targets, but an overshoot beyond either counts in full. The clock runs at 20 MHz instead of 50 MHz, so the 4.7 us of logic cost 94 cycles.
+error_pct is the largest distance of VOUT from its limit, in percent of 1.2 V, from the first clock edge to the end. During a settling window VOUT may lie anywhere between the two targets, but an overshoot beyond either counts in full. The clock runs at 10 MHz instead of 50 MHz, so the 4.7 us of logic cost 47 cycles.
 
-Two things in ngspice shaped this. With the XSPICE checker in the circuit, the configuration's transient operating point, which ramps the supplies, ends with every node at 0 V: the run started from a dead regulator and read error_pct = 100. Without the checker the same deck starts at VOUT = 1.2001 V at tt. Newton from the rig's hints and gmin and source stepping all fail for this deck, and a transient operating point with VIN already up stopped with a time step too small at slow_cold. The bench therefore ramps VIN from 0 in 10 us itself and lets the regulator start as the part would. Its transient then ran into a second problem: with trtol set back to 7 for the XSPICE devices, runs stopped with "timestep too small, cause unrecorded" at a clock edge (63.05 us at tt, 40.15 and 40.76 us at slow_cold), at different edges for small shifts of the clock. With XSPICE's own trtol of 1 the slow_cold run completed. The price is CPU time, about 9 minutes at slow_cold, so the bench is allowed 20 minutes.
+Two things in ngspice shaped this. With the XSPICE checker in the circuit, the configuration's transient operating point, which ramps the supplies, ends with every node at 0 V: the run started from a dead regulator and read error_pct = 100. Without the checker the same deck starts at VOUT = 1.2001 V at tt. Newton from the rig's hints and gmin and source stepping all fail for this deck, and a transient operating point with VIN already up stopped with a time step too small at slow_cold. The bench therefore ramps VIN from 0 in 10 us itself and lets the regulator start as the part would. Its transient then ran into a second problem: with trtol set back to 7 for the XSPICE devices, runs stopped with "timestep too small, cause unrecorded" at a clock edge (63.05 us at tt, 40.15 and 40.76 us at slow_cold), at different edges for small shifts of the clock. With XSPICE's own trtol of 1 the slow_cold run completed. The price is CPU time. At 20 MHz the run took about 9 minutes at slow_cold on the schematic, and with the extracted core it took 10 minutes at tt and did not finish in 20 minutes at slow_cold. At 10 MHz, with the clock starting at 36 us, single runs of the same deck took 4.7 minutes at tt (0.88%) and 6 minutes at slow_cold without the 5 ns step limit (0.60%), so the bench is still allowed 20 minutes.
