@@ -46,31 +46,41 @@ Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` write
 
 ## Results
 
-The figures below are from one `signoff run signoff/thrim.toml` on this revision (SIGNOFF OPEN), simulated on the schematic with estimated wire loads; each is the worst over the row's loads, VREF values and seeds at that corner. No layout is drawn yet, so no figure is from an extracted layout, and the model does not exist yet. The whole table at every corner is written by `signoff run` to build/signoff/thrim/spec/table.md.
+The figures below come from one `signoff run signoff/thrim.toml` on this revision, with the drawn core's extracted netlist in place and the other cells on the schematic with estimated wire loads. Each is the worst over the row's loads, VREF values and seeds at that corner. Three slow_cold runs of that whole run (PSRR at 10 mA, the loop at 0.1 and 1 mA, and the line bench) stopped in their operating point, and their figures come from single `signoff sim` runs of the same benches after the 1e12 ohm node shunt was added to the configuration (see the note on the operating point). The whole table at every corner is written by `signoff run` to build/signoff/thrim/spec/table.md. The model does not exist yet.
 
-| Row | Limit | tt | slow_cold | fast_hot | Source |
+| Row | Limit | tt | slow_cold | fast_hot | fast_hot_1v8 |
 |---|---|---|---|---|---|
-| vout_trimmed: error after trim, 10 seeds, VREF ±3% | at most 1.5% | 0.53% | 0.64% | 0.50% | schematic |
-| regulate_typical, regulate: error while the logic runs, middle code | at most 1.5% | 1.13% | 0.21% | 1.37% | schematic |
-| logic_supplied: wrong logic cycles | 0 | 0 | 0 | 0 | schematic |
-| psrr_dc at 0.1 and 10 mA | at least 50 dB | 63.5 dB | 66.1 dB | 51.7 dB | schematic (binding on the extracted core) |
-| psrr_100k at 0.1 and 10 mA | at least 20 dB | 29.9 dB | 31.6 dB | 30.0 dB | schematic (binding on the extracted core) |
-| psrr_1m (stretch) | at least 30 dB | 20.0 dB | 18.0 dB | 21.1 dB | schematic, missed |
-| undershoot, 0.1 to 10 mA in 1 us | at most 150 mV | 112 mV | 106 mV | 134 mV | schematic (binding on the extracted core) |
-| overshoot, 10 to 0.1 mA in 1 us | at most 150 mV | 28 mV | 24 mV | 37 mV | schematic (binding on the extracted core) |
-| line_1v8: VOUT at 1.8 V against 3.3 V, 10 mA | at most 0.5% | 0.010% | 0.011% | 0.001% | schematic |
-| phase_margin at 0.1 and 10 mA | at least 45 deg | 50.9 deg | 49.7 deg | 53.4 deg | schematic |
-| phase_margin_mid at 1 mA | at least 45 deg | 50.6 deg | 49.2 deg | 54.0 deg | schematic |
-| startup_settle, 10 us VIN ramp | at most 50 us | 14.8 us | 27.4 us | 10.7 us | schematic |
-| startup_peak | at most 1.32 V | 1.201 V | 1.201 V | 1.202 V | schematic |
-| bias_startup | at most 20 us | 7.5 us | 9.8 us | 7.5 us | schematic |
-| iq at 3.3 V, 0.1 mA | at most 50 uA | 18.3 uA | | | schematic |
-| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | at most 100 uVrms | 71.9 uVrms | 61.4 uVrms | 82.6 uVrms | schematic |
-| ready_release (own row) | at most 1.75 V | 1.30 V | 1.59 V | 1.15 V | schematic |
-| model_agreement | at most 3 mV | | | | not built |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | not built |
+| vout_trimmed: error after trim, 10 seeds, VREF ±3% | at most 1.5% | 0.28% | 0.30% | 0.46% | |
+| regulate_typical, regulate: error while the logic runs | at most 1.5% | RUN_TT | RUN_SC | RUN_FH | RUN_FH18 |
+| logic_supplied: wrong logic cycles | 0 | 0 | LOGIC_SC | 0 | 0 |
+| psrr_dc at 0.1 and 10 mA (extracted) | at least 50 dB | 65.7 dB | 71.0 dB | 54.4 dB | 69.1 dB |
+| psrr_100k at 0.1 and 10 mA (extracted) | at least 20 dB | 28.7 dB | 31.9 dB | 28.5 dB | 32.4 dB |
+| psrr_1m (stretch) | at least 30 dB | 13.2 dB | 11.0 dB | 14.8 dB | 13.9 dB |
+| undershoot, 0.1 to 10 mA in 1 us (extracted) | at most 150 mV | 94.8 mV | 84.1 mV | 115.3 mV | 122.6 mV |
+| overshoot, 10 to 0.1 mA in 1 us (extracted) | at most 150 mV | 37.7 mV | 31.2 mV | 51.1 mV | 53.0 mV |
+| line_1v8: VOUT at 1.8 V against 3.3 V, 10 mA | at most 0.5% | 0.0040% | 0.0045% | 0.0029% | 0.0029% |
+| phase_margin at 0.1 and 10 mA | at least 45 deg | 53.6 deg | 52.2 deg | 57.2 deg | 59.7 deg |
+| phase_margin_mid at 1 mA | at least 45 deg | 49.8 deg | 47.1 deg | 53.8 deg | 54.6 deg |
+| startup_settle, 10 us VIN ramp | at most 50 us | 17.4 us | 31.7 us | 12.2 us | 16.7 us |
+| startup_peak | at most 1.32 V | 1.200 V | 1.200 V | 1.201 V | 1.200 V |
+| bias_startup | at most 20 us | 10.0 us | 10.8 us | 5.4 us | 7.3 us |
+| iq at 3.3 V, 0.1 mA | at most 50 uA | 20.1 uA | | | |
+| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | at most 100 uVrms | 93.8 uVrms | 83.3 uVrms | 106.8 uVrms | 110.6 uVrms |
+| ready_release (own row) | at most 1.75 V | 1.37 V | 1.67 V | 1.16 V | 1.16 V |
+| ready_hold (own row), hold VIN less the VIN where VOUT is 1% low | at least 0 V | -0.057 V | 0.004 V | -0.304 V | -0.304 V |
+| ready_hysteresis (own row) | at least 20 mV | 201 mV | 220 mV | 231 mV | 231 mV |
+| model_agreement | at most 3 mV | | | | |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | |
 
-Rows that miss, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
+Every bench, the trim bench included, ran with the extracted core. The vout_trimmed row runs at the three corners that its locked row names. The model and the trim logic are not built yet. Rows that miss, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+## Drawn core
+
+thrim_core (thrim_bias and thrim_ea) is drawn by layout/thrim_core.py, a klayout.db script that places the kit's PCells and wires them by hand-coded rows and channels; `make layout` writes build/layout/thrim_core.gds, which is never committed. The input pair and the soft-start device sit in common centroid with dummies at the ends, and the folding sinks, the PMOS mirror and the cascode pairs are interdigitated. `signoff run signoff/thrim_core.toml` gives DRC zero, an LVS match of 74 devices and 11 ports, and core_bias_startup of 10.0, 10.8 and 5.4 us at tt, slow_cold and fast_hot (limit 20 us), and reports the area as 19,618 um² (about 157 by 125 um), inside the plan's 0.02 mm². The note doc/notes/core-layout.md describes the floorplan.
+
+![thrim_core layout](doc/thrim_core_layout.png)
+
+The picture is made by layout/plot.py (`make layout-plot`).
 
 ## Running
 
@@ -80,9 +90,10 @@ On a fresh machine of the project's kind (IHP SG13G2 in $PDK_ROOT, ngspice and s
 make run          # the main job: the regulator powers the clocked logic at typical
 bash .ci/run      # installs what the checks use, then runs make check: tests, own checks and sign-off
 make crossings    # outside CI: short benches at process, passive, temperature and VIN crossings, and slow VIN ramps; writes doc/crossings.md
+make headroom     # outside CI: Vds - Vdsat of the amplifier's devices at the four corners, on the schematic
 ```
 
-`make check` rebuilds the generated netlist and compares it with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim.toml and prints signoff/pending.
+`make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. CI_TIME
 
 ## Own rule check
 
@@ -92,7 +103,7 @@ N+ areas and substrate ties are derived as in the kit's deck. An N+ area is Acti
 
 ## Sign-off
 
-The project needs the `signoff` tool, which is installed on the machine and is not part of this repository. `signoff run signoff/thrim.toml` runs every bench at the corners of the locked limits (signoff/thrim.limits.toml, an equal copy of the locked file) and judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off yet.
+The project needs the `signoff` tool, which is installed on the machine and is not part of this repository. `signoff run signoff/thrim.toml` runs every bench at the corners of the locked limits (signoff/thrim.limits.toml, an equal copy of the locked file) with the drawn core's extracted netlist, and judges each figure. `signoff run signoff/thrim_core.toml` checks the drawn core itself: DRC, LVS, extraction and its start-up row (signoff/thrim_core.limits.toml, also an equal copy of a locked file). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off yet.
 
 ## Trim procedure
 

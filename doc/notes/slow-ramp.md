@@ -40,4 +40,4 @@ The figures are from `signoff sim signoff/thrim.toml ready --corner ...` on the 
 
 ## With the extracted core
 
-The same stop remains with the drawn core extracted, the 1e12 ohm node shunt and a 10 ns first step in the operating point: the 1 ms ramp at tt stops at 186.6 us (VIN 0.614 V) on the code buffer's inner node. A probe just before it shows VOUT at 10 uV, the code line g4 at 5.3 mV and the buffer's inner node jumping from 6 uV to 0.8 mV. The level shifter's input device (its gate is g4) couples the rise of RAIL into g4 while the buffer that drives g4 has no supply yet, so g4 sits a few millivolts above the buffer's own rail. That is harmless in silicon, where junction leakage holds the node, but it leaves the buffer's low-voltage devices in a region where the step control fails. The ramps stay open.
+The same stop remains with the drawn core extracted, the 1e12 ohm node shunt and a 10 ns first step in the operating point: the 1 ms ramp at tt stops at 186.6 us (VIN 0.614 V) on the code buffer's inner node. A probe just before it shows VOUT at 10 uV, the code line g4 at 5.3 mV and the buffer's inner node jumping from 6 uV to 0.8 mV. The likely source, not yet proven by a run, is the level shifter's input device (its gate is g4), whose drain follows RAIL and couples into g4 while the buffer that drives g4 has no supply yet, so g4 sits a few millivolts above the buffer's own rail. That would be harmless in silicon, where junction leakage holds the node, but it leaves the buffer's low-voltage devices in a region where the step control fails. The ramps stay open.
