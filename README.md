@@ -46,13 +46,13 @@ Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` write
 
 ## Results
 
-The figures below come from one `signoff run signoff/thrim.toml` on this revision, with the drawn core's extracted netlist in place and the other cells on the schematic with estimated wire loads. Each is the worst over the row's loads, VREF values and seeds at that corner. Three slow_cold runs of that whole run (PSRR at 10 mA, the loop at 0.1 and 1 mA, and the line bench) stopped in their operating point, and their figures come from single `signoff sim` runs of the same benches after the 1e12 ohm node shunt was added to the configuration (see the note on the operating point). The whole table at every corner is written by `signoff run` to build/signoff/thrim/spec/table.md. The model does not exist yet.
+The figures below come from the `signoff run signoff/thrim.toml` inside one .ci/run on a clean clone of this revision's circuits, benches and configuration (SIGNOFF OPEN), with the drawn core's extracted netlist in place and the other cells on the schematic with estimated wire loads. Each is the worst over the row's loads, VREF values and seeds at that corner. The whole table at every corner is written by `signoff run` to build/signoff/thrim/spec/table.md. The model does not exist yet.
 
 | Row | Limit | tt | slow_cold | fast_hot | fast_hot_1v8 |
 |---|---|---|---|---|---|
 | vout_trimmed: error after trim, 10 seeds, VREF ±3% | at most 1.5% | 0.28% | 0.30% | 0.46% | |
-| regulate_typical, regulate: error while the logic runs | at most 1.5% | RUN_TT | RUN_SC | RUN_FH | RUN_FH18 |
-| logic_supplied: wrong logic cycles | 0 | 0 | LOGIC_SC | 0 | 0 |
+| regulate_typical, regulate: error while the logic runs | at most 1.5% | 0.88% | 0.60% | 1.02% | 0.67% |
+| logic_supplied: wrong logic cycles | 0 | 0 | 0 | 0 | 0 |
 | psrr_dc at 0.1 and 10 mA (extracted) | at least 50 dB | 65.7 dB | 71.0 dB | 54.4 dB | 69.1 dB |
 | psrr_100k at 0.1 and 10 mA (extracted) | at least 20 dB | 28.7 dB | 31.9 dB | 28.5 dB | 32.4 dB |
 | psrr_1m (stretch) | at least 30 dB | 13.2 dB | 11.0 dB | 14.8 dB | 13.9 dB |
@@ -93,7 +93,7 @@ make crossings    # outside CI: short benches at process, passive, temperature a
 make headroom     # outside CI: Vds - Vdsat of the amplifier's devices at the four corners, on the schematic
 ```
 
-`make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. CI_TIME
+`make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. On 8 cores a whole .ci/run on a clean clone with an empty HOME took 19.5 minutes, while two other simulations ran beside it for part of the time.
 
 ## Own rule check
 

@@ -20,4 +20,4 @@ The beta multiplier, the ready latch, the soft-start node and the rail reference
 
 ## The code buffer's inner node on the extracted core
 
-With the extracted core in place, the ramped transient operating point stopped with a time step too small at slow_cold in the line bench, in the loop bench at 0.1 and 1 mA and in the PSRR bench at 10 mA, each time on the inner node of the sg13g2_buf_1 in thrim_code (xcode.xbuf4.net1). That node sits between two gates powered from VOUT, which is near 0 V early in the ramp, so nothing but gmin holds it. A slower supply ramp, a larger gmin and Newton first did not help (Newton first found VOUT at 0 V at 1.8 V). A shunt of 1e12 ohm on every node (rshunt in the configuration's options) lets all four runs complete: 0.0045% line deviation, 71.0 dB PSRR at DC and 54.7 and 47.1 deg of phase margin at 0.1 and 1 mA, in single runs of the same decks. The shunt leaks 1.2 pA at 1.2 V, against 1 uA and more in every branch it touches, and it loads the gate node (about 1 Gohm) by 0.1%. At the crossing ss, -40 C, 1.8 V with typical passives the line bench still stopped on the same node with the shunt. A first step of 10 ns instead of 100 ns in the transient operating point (optran) let it complete (0.0045%), where a shunt of 1e11 ohm and a supply ramp of 100 us did not; 1e10 ohm also helped, but loads the gate node by about 10%.
+With the extracted core in place, the ramped transient operating point stopped with a time step too small at slow_cold in the line bench, in the loop bench at 0.1 and 1 mA and in the PSRR bench at 10 mA, each time on the inner node of the sg13g2_buf_1 in thrim_code (xcode.xbuf4.net1). That node sits between two gates powered from VOUT, which is near 0 V early in the ramp, so nothing but gmin holds it. A slower supply ramp, a larger gmin and Newton first did not help (Newton first found VOUT at 0 V at 1.8 V). A shunt of 1e12 ohm on every node (rshunt in the configuration's options) lets all four runs complete: 0.0045% line deviation, 71.0 dB PSRR at DC and 54.7 and 47.1 deg of phase margin at 0.1 and 1 mA, in single runs of the same decks. The shunt leaks 1.2 pA at 1.2 V, against 1 uA and more in every branch it touches, and it loads the gate node (about 1 Gohm) by 0.1%. At the crossing ss, -40 C, 1.8 V with typical passives the line bench still stopped on the same node with the shunt. A first step of 10 ns instead of 100 ns in the transient operating point (optran) let it complete (0.0045%), where a shunt of 1e11 ohm and a supply ramp of 100 us did not; 1e10 ohm also helped, but loads the gate node by about 10%. The 10 ns step was not kept: with it the run bench stopped at slow_cold with a time step too small at a clock edge (39.8 us, cause unrecorded), which it had passed with 100 ns, so that crossing stays on the pending list.
