@@ -93,7 +93,7 @@ make crossings    # outside CI: short benches at process, passive, temperature a
 make headroom     # outside CI: Vds - Vdsat of the amplifier's devices at the four corners, on the schematic
 ```
 
-`make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. On 8 cores a whole .ci/run on a clean clone with an empty HOME took 19.5 minutes, while two other simulations ran beside it for part of the time.
+`make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. On 8 cores a whole .ci/run on a clean clone with an empty HOME took 17.3 minutes.
 
 ## Own rule check
 
