@@ -67,7 +67,7 @@ Single runs at tt (`signoff sim signoff/thrim.toml BENCH --corner tt`) on this r
 
 The bias start-up figure depends on where the 2% band lies more than on when the core starts. In both netlists the beta multiplier runs from about 6 us, and its current then climbs slowly with VIN until the ramp ends. The wiring capacitance on pb and nb (11 to 22 fF to VSS) adds displacement current during the ramp. On an earlier revision of this layout, without the guard ring, the current at 10 us lay 2.04% above its final value (0.68% on the schematic), so the figure moved to the end of the ramp (10.0 us at tt). A small change in the wiring can move it back and forth between about 6 us and 10 us.
 
-The trim bench (vout_trimmed) stops at its power-up on the extracted core, and it stops in the same way on the schematic at the base revision of this branch. Its ngspice session reads the [spice] init line of signoff/thrim.toml (optran 0 0 0 ...), so the power-up's operating point falls back to a transient op, which the bench treats as a failure. In a scratch copy without that line, `signoff sim signoff/thrim.toml trim --corner tt --samples 0` gives an error of 0.118% on the extracted core and 0.118% on the schematic. The bench and the init line were left as they are here.
+The table above was taken on the first drawing, before the amplifier's rework; the figures of the present core are in the README. At that time the trim bench stopped at its power-up, on both netlists, because its session read the configuration's optran line, which skips Newton. The bench now sets Newton first in its own session (note on the trim bench's operating point), and the trim row runs on the extracted core.
 
 ## Traps met
 
@@ -79,6 +79,9 @@ The trim bench (vout_trimmed) stops at its power-up on the extracted core, and i
 | DRC M3.b (notch) | Two vias 0.4 um apart on a 0.3 um track leave a notch between their 0.39 um pads | Channel tracks are drawn 0.39 um wide, as wide as the pads |
 | LVS: ports open, DRC Pin.f_M3 | The pin box ran off the end of a short track | Label and pin box sit at the middle of the track |
 | ngspice: .nodeset syntax error once the layout key is set | The rig named the core's inner nets with dots | Flat names, as above |
+| LVS: ports VSS and VOUT shorted | Cc grew to 79.5 um a side and its Metal5 bottom plate ran into the filter capacitor's placed beside it | The filter capacitor moved to the row of bias capacitors |
+| DRC MIM.g | One MIM device of 6320 um² against the kit's 5625 um² | Cc as two halves of 56.2 um a side |
+| Junction areas written to the wrong devices | layout/junctions.py named the core's nets with a fixed port list, which the new ports VCN and VCP shifted | The script reads the core's wiring from spice/thrim_core.spice |
 
 The PCell draws the 0.15 um wide transistors (xmsu1, xmdl, xmpbd) with a dog-bone diffusion, and LVS reads them at their schematic width. LVS found nothing odd in the schematic.
 
