@@ -8,6 +8,11 @@ rload vout 0 {1.2/10m}
 
 .control
 save v(vout)
+
+* Power-up operating points with 10 ns steps. At ss -40 C, 1.8 V with typical passives the
+* configuration's 100 ns steps end with every node at NaN during the supply ramp.
+optran 0 0 0 10n 200u 20u
+
 op
 let vout_3v3 = v(vout)
 alter vin dc = 1.8

@@ -108,8 +108,8 @@ RAMP_CORNERS = [
     Corner("tt", "tt", 27, 3.3),
 ]
 RAMPS = [
-    Job("slow_ramp", "benches/slow_ramp.sp", ("peak_v", "final_v", "release_v", "hold_v"),
-        {"peak_v": "startup_peak", "release_v": "ready_release"}, timeout=3600),
+    Job("slow_ramp", "benches/slow_ramp.sp", ("peak_v", "final_v", "release_v", "hold_v", "lost_v", "hold_margin_v"),
+        {"peak_v": "startup_peak", "release_v": "ready_release", "hold_margin_v": "ready_hold"}, timeout=3600),
     Job("vin_dip", "benches/vin_dip.sp", ("peak_v", "low_v", "final_v"), {"peak_v": "startup_peak"}),
 ]
 
