@@ -15,6 +15,11 @@ iprobe 0 gate dc 0 ac 0
 
 .control
 save v(gate) v(gate_ea) i(vprobe) v(xrig.xdut.fb)
+
+* Power-up operating point with 10 ns steps; at slow_cold and 1 mA the configuration's 100 ns
+* steps end with every node at NaN during the supply ramp
+optran 0 0 0 10n 200u 20u
+
 ac dec 20 1m 1g
 let v_ea = v(gate_ea)
 let v_gate = v(gate)

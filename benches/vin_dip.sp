@@ -1,10 +1,11 @@
-Thrim VIN dip: up from 0 in 10 us, then down to 1.0 V and back in 20 us edges, at 1 mA
+Thrim VIN dip: up from 0 in 10 us, then down to vlow and back in 20 us edges
 .include spice/thrim.spice
 .include benches/rig.spice
+.param vlow=1.0 iload=1m
 
-vin vin 0 pwl(0 0 10u {vdd} 60u {vdd} 80u 1.0 100u 1.0 120u {vdd})
+vin vin 0 pwl(0 0 10u {vdd} 60u {vdd} 80u {vlow} 100u {vlow} 120u {vdd})
 xrig vin vout gate gate rig
-rload vout 0 {1.2/1m}
+rload vout 0 {1.2/iload}
 
 .control
 save v(vin) v(vout)

@@ -111,6 +111,9 @@ RAMPS = [
     Job("slow_ramp", "benches/slow_ramp.sp", ("peak_v", "final_v", "release_v", "hold_v", "lost_v", "hold_margin_v"),
         {"peak_v": "startup_peak", "release_v": "ready_release", "hold_margin_v": "ready_hold"}, timeout=3600),
     Job("vin_dip", "benches/vin_dip.sp", ("peak_v", "low_v", "final_v"), {"peak_v": "startup_peak"}),
+    # Into dropout at full load, where the loop once latched with the gate at the bottom
+    Job("vin_dip", "benches/vin_dip.sp", ("peak_v", "low_v", "final_v"), {"peak_v": "startup_peak"},
+        {"vlow": 1.4, "iload": "10m"}),
 ]
 
 
