@@ -37,7 +37,7 @@ stress:
 # Outside CI: the short benches at the crossings of process, passives, temperature and VIN,
 # and the slow VIN ramps; writes doc/crossings.md
 crossings: extract
-	$(PYTHON) tools/crossings.py -j 2
+	$(PYTHON) tools/crossings.py -j 3
 
 # The drawn core's extracted netlist, build/extracted/thrim_core.spice, for runs outside sign-off
 extract: layout

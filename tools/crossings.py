@@ -301,8 +301,8 @@ def main(argv=None):
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("--list", action="store_true")
     options = parser.parse_args(argv)
-    if options.jobs > 2:
-        parser.error("at most 2 simulations at once")
+    if options.jobs > 3:
+        parser.error("at most 3 simulations at once")
 
     runs = plan()
     if options.only:
