@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all generated gmid ladder layout layout-plot headroom test stress rules crossings extract run signoff signoff-core pending check clean
+.PHONY: all generated gmid ladder layout layout-plot headroom test stress rules crossings extract run logic flow ctl-netlist logic-netlist signoff signoff-core pending check clean
 
 all: generated
 
@@ -50,6 +50,21 @@ rules: layout
 # The main job: the regulator powers the clocked logic at typical
 run:
 	$(SIGNOFF) sim signoff/thrim.toml run --corner tt
+
+# Trim logic: the RTL testbench and reset test, the OpenROAD flow into build/flow with its
+# routed timing, and the SPICE netlist of the routed cells (spice/thrim_ctl.spice, committed)
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
+
+ctl-netlist: flow
+	$(PYTHON) flow/spice_netlist.py
+
+# The same testbenches on the routed netlist with the kit's cell models
+logic-netlist: flow
+	$(PYTHON) benches/logic.py --netlist build/flow/results/ihp-sg13g2/thrim_ctl/base/6_final.v
 
 signoff: layout
 	$(SIGNOFF) run signoff/thrim.toml
