@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all generated gmid ladder layout layout-plot headroom test stress rules crossings extract run signoff signoff-core pending check clean
+.PHONY: all generated gmid ladder layout layout-plot headroom yield test stress rules crossings extract run signoff signoff-core pending check clean
 
 all: generated
 
@@ -27,6 +27,11 @@ layout-plot: layout
 # Vds - Vdsat of the amplifier's devices at the four corners and three loads, on the schematic
 headroom:
 	$(SIGNOFF) sim design/amplifier/headroom.toml headroom --schematic --corner tt,slow_cold,fast_hot,fast_hot_1v8 --at iload=1e-4,1e-3,1e-2 -j 2
+
+# Outside CI: trim yield of the model over 1000 drawn parts at typical, with its own mismatch
+# samples of the blocks; writes doc/yield.md
+yield: layout
+	$(SIGNOFF) sim design/model/yield.toml yield --corner tt -j 1
 
 test:
 	$(PYTHON) -m pytest -q tests
