@@ -106,6 +106,7 @@ def ladder_noise(session, run_dir):
 
 
 def noise_spectrum(session, path, output, source, where):
+    path.unlink(missing_ok=True)
     try:
         session.command("destroy all")
         session.command(f"noise {output} {source} {NOISE_RANGE}")
@@ -232,6 +233,7 @@ def hold_point(bench, index, home, where):
 
 def loop_ac(bench, run_dir, load, where):
     path = run_dir / f"psrr_{1e3 * load:g}ma.txt"
+    path.unlink(missing_ok=True)
     try:
         bench.session.command("destroy all")
         bench.session.command(f"ac {AC_RANGE}")

@@ -55,7 +55,9 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - The model choosing its own code lands one step off at one corner in three.
      - Serious
      - The model is evaluated at the code that the procedure chose on the transistors.
-     - Not built yet: the model (pending).
+     - The model bench and its row model_agreement: 0.024 to 0.029 mV at the four corners, in runs of
+       ``signoff sim signoff/thrim.toml model`` one corner at a time. At tt with VREF 0.618 V the model alone
+       chose t = -8 where the transistors chose -7, and at -7 the two agreed within 0.026 mV.
    * - R9
      - A binary tree passes distant taps while its select lines skew.
      - Serious

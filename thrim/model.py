@@ -1,12 +1,4 @@
-"""Error and noise model of the regulator, filled from block runs at one corner.
-
-At code t the amplifier holds the ladder's tap at VREF plus its input error e, so
-r(t) * VOUT = VREF + e, where r(t) is the tap's measured fraction of VOUT (ideally
-0.5 / (1 + 0.0039 t), which makes VOUT = 2 VREF (1 + 0.0039 t)). The input error is the
-amplifier's offset at the trim condition plus its shift with VIN, load and temperature,
-all measured in a loop run whose feedback fraction is exactly 0.5. Finite loop gain
-makes e move with VOUT itself, by the measured slope de/dVOUT = -1/A.
-"""
+"""Error and noise model of the regulator, filled from block runs at one corner."""
 
 import math
 import numbers
@@ -296,8 +288,10 @@ def input_error(params, vin=TRIM_VIN, load=TRIM_LOAD, temp=TRIM_TEMP):
 def vout(params, code, vin=TRIM_VIN, load=TRIM_LOAD, temp=TRIM_TEMP, part=None):
     """VOUT of a part at a code and condition.
 
-    The loop run measured e at VOUT_loop = (VREF + e) / LOOP_RATIO. At the code's own VOUT
-    the error is e + slope (VOUT - VOUT_loop), so r VOUT = VREF + e + slope (VOUT - VOUT_loop)."""
+    The amplifier holds the tap at VREF plus its input error, r VOUT = VREF + e. With the design's
+    r = 0.5 / (1 + 0.0039 t) and no error this is VOUT = 2 VREF (1 + 0.0039 t). The loop run
+    measured e at VOUT_loop = (VREF + e) / LOOP_RATIO; at the code's own VOUT, finite loop gain
+    adds slope (VOUT - VOUT_loop), where slope = -1/A."""
     part = part or Part(params.vref)
     ratio = ladder_ratio(params, code, temp) * part.ratio_scale[CODES.index(code)]
     error = input_error(params, vin, load, temp)

@@ -46,7 +46,7 @@ Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` write
 
 ## Results
 
-The figures below come from the `signoff run signoff/thrim.toml` inside one .ci/run on a clean clone of this revision's circuits, benches and configuration (SIGNOFF OPEN), with the drawn core's extracted netlist in place and the other cells on the schematic with estimated wire loads. Each is the worst over the row's loads, VREF values and seeds at that corner. The whole table at every corner is written by `signoff run` to build/signoff/thrim/spec/table.md. The model does not exist yet.
+The figures below come from the `signoff run signoff/thrim.toml` inside one .ci/run on a clean clone of this revision's circuits, benches and configuration (SIGNOFF OPEN), with the drawn core's extracted netlist in place and the other cells on the schematic with estimated wire loads. Each is the worst over the row's loads, VREF values and seeds at that corner. The whole table at every corner is written by `signoff run` to build/signoff/thrim/spec/table.md. The model bench was not part of that run.
 
 | Row | Limit | tt | slow_cold | fast_hot | fast_hot_1v8 |
 |---|---|---|---|---|---|
@@ -72,7 +72,11 @@ The figures below come from the `signoff run signoff/thrim.toml` inside one .ci/
 | model_agreement | at most 3 mV | | | | |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | |
 
-Every bench, the trim bench included, ran with the extracted core. The vout_trimmed row runs at the three corners that its locked row names. The model and the trim logic are not built yet. Rows that miss, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
+Every bench, the trim bench included, ran with the extracted core. The vout_trimmed row runs at the three corners that its locked row names. The trim logic is not built yet. Rows that miss, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+## Model
+
+thrim/model.py predicts VOUT from block runs at one corner: the ladder's fraction at every tap, and the amplifier's input error in a loop around the core whose feedback is exactly 0.5 VOUT, over VIN, load and temperature, with its finite gain, supply rejection and noise. The model bench (benches/model.py) makes those runs itself, trims the transistors of the whole regulator with the production procedure and evaluates the model at the code they ended on. In runs of `signoff sim signoff/thrim.toml model --corner CORNER -j 1`, one corner at a time with the core extracted, the model and the transistors agreed within 0.03 mV at all four corners (model_agreement, at most 3 mV). `make yield` predicts the trim yield over 1000 drawn parts at typical (100% in its last run) and writes doc/yield.md. The equations, the source of each parameter and the agreement figures are in the note on the model (doc/notes/model.md).
 
 ## Drawn core
 
@@ -91,6 +95,7 @@ make run          # the main job: the regulator powers the clocked logic at typi
 bash .ci/run      # installs what the checks use, then runs make check: tests, own checks and sign-off
 make crossings    # outside CI: short benches at process, passive, temperature and VIN crossings, and slow VIN ramps; writes doc/crossings.md
 make headroom     # outside CI: Vds - Vdsat of the amplifier's devices at the four corners, on the schematic
+make yield        # outside CI: trim yield of the model over 1000 drawn parts at typical; writes doc/yield.md
 ```
 
 `make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. On 8 cores a whole .ci/run on a clean clone with an empty HOME took 17.3 minutes.
