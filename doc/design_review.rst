@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed by reading, against the specification and its locked limits, before any
 circuit was drawn. A second reading added two cases, and a review of the first cut added F1 to
-F10. Each finding below gives the failing case, its severity, the fix, and the test or run that
+F10, and the slow-ramp runs added F11. Each finding below gives the failing case, its severity, the fix, and the test or run that
 covers it now. Figures come from ``signoff run signoff/thrim.toml`` with the extracted core and the
 other cells on the schematic, at the four corners, unless a row says otherwise.
 
@@ -49,8 +49,8 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
    * - R7
      - A 1 ms VIN ramp leaves FB floating at sf and -40 C.
      - Serious
-     - Ready detector with replicas of the input pair and a tree switch; it holds the gate at VIN and the soft-start at ground until both conduct.
-     - Start-up rows with the 10 us ramp, and the own rows ready_release (1.59 V at slow_cold), ready_hold and ready_hysteresis. The 1 ms ramps of make crossings stop with a time step too small before the release (pending); the dip to 1.0 V and back completes with VOUT at most 1.204 V.
+     - Ready detector with replicas of the input pair and a tree switch; it holds the gate at VIN and the soft-start at ground until both conduct. An undervoltage lockout in thrim_trim (VIN divided by rhigh against VREF) disables the core below about 1.37 V and releases it above about 1.46 V, so the loop is held before it loses its headroom (note on the ready hold).
+     - The 1 ms ramps of make crossings at slow_cold, sf -40 C (1.8 and 3.6 V), fast_hot and tt (doc/crossings.md, RAMP_PEAKS). Start-up rows with the 10 us ramp, and the own rows ready_release, ready_hold and ready_hysteresis at the four corners.
    * - R8
      - The model choosing its own code lands one step off at one corner in three.
      - Serious
@@ -116,12 +116,17 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
    * - F6
      - 1 ms VIN ramps stop with a time step too small; R7 is unproven.
      - Serious
-     - Not mended: the stops follow latch flips of the ready detector and the rail start-up on a slow ramp (note on slow VIN ramps).
-     - make crossings (doc/crossings.md). The falling ramp of the CI ready bench completes at every corner: rows ready_hold and ready_hysteresis.
+     - The 1 us step that the ramp allowed ran into the flips of the rail start-up, the level shifters and the ready latch, and from there Newton ended with every node at NaN at any smaller step. The slow-ramp bench now takes at most 10 ns a step (note on slow VIN ramps). Which device model gives the NaN was not found.
+     - make crossings: the 1 ms ramps complete at five corners (doc/crossings.md).
+   * - F11
+     - On the 1 ms ramp at fast_hot VOUT followed VIN to 2.11 V. Released at 1.14 V, the loop ran in dropout with the gate at the bottom; the sense replica, in saturation while the pass device was in triode, reported many times the load current, and the adaptive sinks outran the tail, which had no headroom left. The loop stayed latched up to VIN 2.1 V, and a dip of VIN from 3.6 to 1.4 V at 10 mA left VOUT at 1.80 V on the way back (fast_hot and tt).
+     - Serious
+     - The replica's drain is held near VOUT by a cascode whose gate sits one Vsg below VOUT, so the replica sees the pass device's Vds and reports its real current in dropout. The lockout also keeps the loop off below about 1.37 V.
+     - make crossings: the dip to 1.4 V at 10 mA and the 1 ms ramps at five corners (doc/crossings.md); the sign-off rows at the four corners with the changed replica.
    * - F7
      - The operating point fails away from the three corners with the unramped transient op.
      - Serious
-     - Ramped transient op in the configuration and a 1e12 ohm shunt on every node, which the extracted core needed at slow_cold (note on the operating point); the trim bench tries Newton first, the run bench powers up inside its transient.
+     - Ramped transient op in the configuration and a 1e12 ohm shunt on every node, which the extracted core needed at slow_cold (note on the operating point); the trim bench tries Newton first, the run bench powers up inside its transient. The PSRR, loop and line benches power up with 10 ns steps, since with 100 ns their operating points ended in NaN at slow_cold (PSRR at 0.1 mA, loop at 1 mA) and at ss -40 C, 1.8 V.
      - The whole sign-off run at the four corners; make crossings at twelve crossings (doc/crossings.md).
    * - F9
      - The start-up bench judged settling against its own final value.

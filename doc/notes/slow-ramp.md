@@ -24,8 +24,14 @@ The stops fall on flips that happen while the neighbouring nodes are quasi-stati
 
 So the stop needs the tree switches, the unpowered code cells and the level shifters together. It is neither the resistor model (r3_cmc) nor the low-voltage device model alone, and we did not find the device whose evaluation gives the NaN. What the runs show is that the step control lets a 1 us step run into the flip, and that from the point it accepted there, Newton ends in NaN at any smaller step. With at most 10 ns a step every flip is resolved, so the slow-ramp bench now runs with a 10 ns maximum step. A whole 2.2 ms run then takes about 20 minutes.
 
-Two states that these runs first pointed to are real but harmless. At slow_cold the trim cell's start-up node st is left high-impedance once RAIL has reached VIN, until the reference runs. With VIN held at 1.0 V at fast_hot the ready latch released the loop for 2.8 us while the bias was still starting, which no longer happens with the undervoltage lockout (note on the ready hold).
+Two states that these runs first pointed to are real but harmless. At slow_cold the trim cell's start-up node st is left high-impedance once RAIL has reached VIN, until the reference runs. With VIN held at 1.0 V at fast_hot the ready latch released the loop for 2.8 us while the bias was still starting; the undervoltage lockout now keeps the core disabled there (note on the ready hold).
+
+## The loop latched in dropout
+
+The first complete ramp at fast_hot, before the lockout, took VOUT to 2.11 V at 0.59 ms. The ready detector had released the loop at VIN 1.14 V, below 1.2 V, so the loop ran in dropout with its gate at the bottom. The sense replica then sat in saturation with its drain at the bias diode, while the pass device was in triode with a few millivolts across it, so the replica reported many times the real load current. The adaptive bias raised the folding sinks with it, but the tail, which is a copy of the same bias, had no headroom left at that VIN and could not follow, and the output stage pulled the gate down harder. VOUT followed VIN until VIN reached 2.1 V. A dip of VIN from 3.6 to 1.4 V and back in 20 us edges, at 10 mA, latched the loop in the same way at fast_hot and at tt (VOUT 1.80 and 1.73 V on the way back), while dips to 1.5 V and above were clean.
+
+The replica's drain is now held near VOUT by a cascode (xmsc) whose gate sits one Vsg below VOUT (xmsd, with about 1 uA through rhigh), so the replica sees the pass device's Vds in dropout as well. In runs made with it before the lockout was added (fast_hot, extracted core, the crossing deck's header), the dip to 1.4 V at 10 mA peaked at 1.209 V and a dip into dropout to 1.2 V at 1 mA at 1.270 V. The load step and the phase margin moved by 0.2 mV and 0.3 deg (`signoff sim` of load_step at fast_hot_1v8 and loop at slow_cold, 1 mA). The lockout keeps the loop off below about 1.37 V as well, so the latch is now guarded twice.
 
 ## The ready detector on the way down
 
-The CI ready bench ramps VIN up to 2.2 V in 50 us and down at the same rate, and those runs complete at every corner. It prints the VIN at which the loop is released (release_v), the VIN at which it is held again (hold_v) and the VIN at which VOUT has fallen 1% below 1.200 V on the way down (lost_v). The own row ready_hold asks for hold_v - lost_v of at least 0, so the loop is held before it has lost its headroom and wound its gate down, and ready_hysteresis asks for release_v - hold_v of at least 20 mV. The note on the ready hold gives the figures.
+The CI ready bench ramps VIN up to 2.2 V in 50 us and down at the same rate, and those runs complete at every corner. It prints the VIN at which the loop is released (release_v), the VIN at which it is held again (hold_v) and the VIN at which VOUT has fallen 1% below 1.200 V on the way down (lost_v). The own row ready_hold asks for hold_v - lost_v of at least 0, so the loop is held before it has lost its headroom and wound its gate down, and ready_hysteresis asks for release_v - hold_v of at least 20 mV. The note on the ready hold gives the figures with the lockout.
