@@ -17,7 +17,7 @@ A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives t
        │     │      └── sense current (adaptive bias)     │
        │  thrim_ladder: rppd ladder, Gray-ordered tap tree ◄── VOUT
        │     ▲ S[4:0], SB[4:0] on RAIL
-       │  thrim_trim: clamped RAIL, EN limiter, level shifters
+       │  thrim_trim: clamped RAIL, undervoltage lockout, EN limiter, level shifters
        │     ▲ G[4:0] on VOUT
  TRIM ─┴─► thrim_code: sg13g2 XOR gates, two's complement to Gray
 ```
@@ -25,10 +25,11 @@ A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives t
 | Cell | File | Contents |
 |---|---|---|
 | thrim_core | spice/thrim_core.spice, thrim_bias.spice, thrim_ea.spice; drawn by layout/thrim_core.py (`make layout`) | Bias, start-up, ready detector, soft-start, error amplifier |
-| thrim_pass | spice/thrim_pass.spice | Pass device (3000 um), sense replica, gate pull-up |
+| thrim_pass | spice/thrim_pass.spice | Pass device (3000 um), sense replica with its drain held near VOUT, gate pull-up |
 | thrim_ladder | spice/thrim_ladder.spice | rppd ladder and tap tree, typed out by design/ladder/ladder.py |
-| thrim_trim | spice/thrim_trim.spice | Clamped logic rail, EN input, five level shifters |
+| thrim_trim | spice/thrim_trim.spice | Clamped logic rail, undervoltage lockout (VIN against VREF), EN input, five level shifters |
 | thrim_code | spice/thrim_code.spice | Four XOR gates and a buffer on VOUT |
+| thrim_ctl | rtl/thrim_ctl.sv; spice/thrim_ctl.spice, generated from the routed netlist by flow/spice_netlist.py | Trim synchroniser and stepper; built, verified and routed, not yet wired into the macro |
 | thrim | spice/thrim.spice | Top level with estimated wire loads |
 
 Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` writes from ngspice sweeps.
@@ -76,11 +77,17 @@ Every bench, the trim bench included, ran with the extracted core. The vout_trim
 
 ## Model
 
-thrim/model.py predicts VOUT from block runs at one corner: the ladder's fraction at every tap, and the amplifier's input error in a loop around the core whose feedback is exactly 0.5 VOUT, over VIN, load and temperature, with its finite gain, supply rejection and noise. The model bench (benches/model.py) makes those runs itself, trims the transistors of the whole regulator with the production procedure and evaluates the model at the code they ended on. In runs of `signoff sim signoff/thrim.toml model --corner CORNER -j 1`, one corner at a time with the core extracted, the model and the transistors agreed within 0.03 mV at all four corners (model_agreement, at most 3 mV). `make yield` predicts the trim yield over 1000 drawn parts at typical (100% in its last run) and writes doc/yield.md. The equations, the source of each parameter and the agreement figures are in the note on the model (doc/notes/model.md).
+thrim/model.py predicts VOUT from block runs at one corner: the ladder's fraction at every tap, and the amplifier's input error in a loop around the core whose feedback is exactly 0.5 VOUT, over VIN, load and temperature, with its finite gain, supply rejection and noise. The model bench (benches/model.py) makes those runs itself, trims the transistors of the whole regulator with the production procedure and evaluates the model at the code they ended on. In runs of `signoff sim signoff/thrim.toml model --corner CORNER -j 1`, one corner at a time with the core extracted, the model and the transistors agreed within 0.03 mV at all four corners (model_agreement, at most 3 mV). `make yield` predicts the trim yield over 1000 drawn parts at typical (100% in its last run) and writes doc/yield.md. The equations, the source of each parameter and the agreement figures are in the note on the model.
+
+## Trim logic
+
+thrim_ctl (rtl/thrim_ctl.sv) synchronises TRIM to CLK and moves the applied code one step per clock period, so a later trim change moves VOUT by 0.39% at a time. While RST_N is low, and after its release until the synchroniser and the applied code hold TRIM, its select output is the Gray code of TRIM itself, so a trimmed part never steps back towards the middle code. Its Icarus testbench checks it against a reference model over reset releases at nonzero codes, single and multiple steps and changes during a step (`make logic`), and the OpenROAD flow routes it on the kit's cells at the 50 MHz timing clock (`make flow`). The note on the trim logic gives the figures. In this revision the select lines of the macro still come from thrim_code, which is on the pending list.
+
+The datasheet is doc/datasheet.md.
 
 ## Drawn core
 
-thrim_core (thrim_bias and thrim_ea) is drawn by layout/thrim_core.py, a klayout.db script that places the kit's PCells and wires them by hand-coded rows and channels; `make layout` writes build/layout/thrim_core.gds, which is never committed. The input pair and the soft-start device sit in common centroid with dummies at the ends, and the folding sinks, the PMOS mirror and the cascode pairs are interdigitated. `signoff run signoff/thrim_core.toml` gives DRC zero, an LVS match of 74 devices and 11 ports, and core_bias_startup of 10.0, 10.8 and 5.4 us at tt, slow_cold and fast_hot (limit 20 us), and reports the area as 19,618 um² (about 157 by 125 um), inside the plan's 0.02 mm². The note doc/notes/core-layout.md describes the floorplan.
+thrim_core (thrim_bias and thrim_ea) is drawn by layout/thrim_core.py, a klayout.db script that places the kit's PCells and wires them by hand-coded rows and channels; `make layout` writes build/layout/thrim_core.gds, which is never committed. The input pair and the soft-start device sit in common centroid with dummies at the ends, and the folding sinks, the PMOS mirror and the cascode pairs are interdigitated. `signoff run signoff/thrim_core.toml` gives DRC zero, an LVS match of 74 devices and 11 ports, and core_bias_startup of 10.0, 10.8 and 5.4 us at tt, slow_cold and fast_hot (limit 20 us), and reports the area as 19,618 um² (about 157 by 125 um), inside the plan's 0.02 mm². The note on the core layout describes the floorplan.
 
 ![thrim_core layout](doc/thrim_core_layout.png)
 
@@ -96,6 +103,10 @@ bash .ci/run      # installs what the checks use, then runs make check: tests, o
 make crossings    # outside CI: short benches at process, passive, temperature and VIN crossings, and slow VIN ramps; writes doc/crossings.md
 make headroom     # outside CI: Vds - Vdsat of the amplifier's devices at the four corners, on the schematic
 make yield        # outside CI: trim yield of the model over 1000 drawn parts at typical; writes doc/yield.md
+make flow         # the OpenROAD flow of thrim_ctl into build/flow, with its slack and routing figures
+make logic        # the trim logic's Icarus testbench and reset test
+python3 tools/plots.py                        # outside CI: the datasheet's curves, doc/plots/
+python3 tools/datasheet.py --source '...'     # the datasheet's rows from the last signoff run
 ```
 
 `make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. On 8 cores a whole .ci/run on a clean clone with an empty HOME took 17.3 minutes.
