@@ -7,8 +7,9 @@ Thrim main function: the regulator powers clocked logic while the trim steps acr
 * end. Each trim step gets tsettle before VOUT is held to its new target. The clock runs at 10 MHz
 * rather than the core's 50 MHz to bound the CPU time: with the extracted core every cycle costs
 * several seconds, and at 20 MHz the run at slow_cold did not finish in 20 minutes. The start-up
-* settles within 1% by 32 us at slow_cold, so the clock starts at 36 us.
-.param tclk=100n tclk0=36u tstep1={tclk0+1.5u} tstep2={tclk0+3.1u} tsettle=0.8u tend={tclk0+4.7u}
+* settles within 1% by 32 us at slow_cold, so the clock starts at 36.2 us. With the first edge at
+* 36 us the run at tt stopped at 38.7 us with a time step too small, 'cause unrecorded'.
+.param tclk=100n tclk0=36.2u tstep1={tclk0+1.5u} tstep2={tclk0+3.1u} tsettle=0.8u tend={tclk0+4.7u}
 
 * Supply, reference through 10 kohm, enable through 1 kohm
 vin vin 0 pwl(0 0 10u {vdd})

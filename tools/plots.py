@@ -151,7 +151,7 @@ def dc(plt):
     command, (folder,) = simulate("line")
     control = ["save v(vout)", "optran 0 0 0 10n 200u 20u"]
     for load in (120, 1200, 12000):
-        control += [f"alter rload = {load}", "op", "dc vin 3.6 1.5 -0.01",
+        control += [f"alter rload = {load}", "op", "dc vin 3.6 1.5 -0.05",
                     f"wrdata dc_{load}.txt v(vout)"]
     rerun("line", folder, "\n".join(control))
     fig, (axis,) = figure(plt)

@@ -47,7 +47,9 @@ The figures are from `signoff sim signoff/thrim.toml ready --corner tt,slow_cold
 
 Two earlier cuts were run on the trim cell alone and never reached the ready bench. With a 75 nA tail and 37 fF on uvb the lockout acted 2 to 3 us late and held at 1.09 to 1.20 V, so we doubled the tail, cut the capacitor to 9 fF and raised the divider's hold point.
 
-The keeper of attempt 1 made the trim cell stop on a 500 us ramp at tt and slow_cold (time step too small at the flip), so attempt 2 removed it, since xcuvb and the pull-up already keep uvb high at power-up. Attempt 2 then stopped the stress bench at 4.5 us, again at the flip. With the switch on okb (attempt 3), the stress bench, the slow trim cell ramps at three corners and every bench of the sign-off run complete. Which variants stop looks erratic, so a later change near these nodes should be checked with the stress bench and a slow ramp.
+The keeper of attempt 1 made the trim cell stop on a 500 us ramp at tt and slow_cold (time step too small at the flip), so attempt 2 removed it, since xcuvb and the pull-up already keep uvb high at power-up. Attempt 2 then stopped the stress bench at 4.5 us, again at the flip. With the switch on okb (attempt 3), the stress bench and the slow trim cell ramps at three corners complete.
+
+A whole sign-off run of attempt 3 on its own (without the sense replica's cascode of the note on slow VIN ramps) then stopped in the power-up operating point, ngspice's 20 us supply ramp, of six decks: line at tt and slow_cold, psrr at slow_cold and 0.1 mA, loop at slow_cold and 1 mA and at fast_hot_1v8 and 0.1 mA, and noise at fast_hot_1v8. A fourth attempt with shorter copies on pb passed those six but stopped five others, and ideal resistors in place of the divider still stopped one. The set of failing decks moves with every small change, as the note on slow VIN ramps describes for the 1 ms ramps. We kept attempt 3, and gave the PSRR, loop and line benches power-up steps of 10 ns. With the replica's cascode added as well, the clean-clone sign-off run completes every deck at the four corners (README, results).
 
 ## Reading the hold margin
 
