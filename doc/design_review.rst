@@ -50,7 +50,7 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - A 1 ms VIN ramp leaves FB floating at sf and -40 C.
      - Serious
      - Ready detector with replicas of the input pair and a tree switch; it holds the gate at VIN and the soft-start at ground until both conduct. An undervoltage lockout in thrim_trim (VIN divided by rhigh against VREF) disables the core below about 1.37 V and releases it above about 1.46 V, so the loop is held before it loses its headroom (note on the ready hold).
-     - The 1 ms ramps of make crossings at slow_cold, sf -40 C (1.8 and 3.6 V), fast_hot and tt (doc/crossings.md, RAMP_PEAKS). Start-up rows with the 10 us ramp, and the own rows ready_release, ready_hold and ready_hysteresis at the four corners.
+     - The 1 ms ramps of make crossings at slow_cold, sf -40 C (1.8 and 3.6 V), fast_hot and tt (doc/crossings.md): VOUT at most 1.201 V, and at most 1.209 V on the dips to 1.0 and 1.4 V. Start-up rows with the 10 us ramp, and the own rows ready_release, ready_hold and ready_hysteresis at the four corners.
    * - R8
      - The model choosing its own code lands one step off at one corner in three.
      - Serious

@@ -4,7 +4,17 @@ On a slow ramp the regulator should stay off until the ready detector releases i
 
 ## Results
 
-RAMP_TABLE
+The runs below are from `make crossings` (doc/crossings.md) on the final circuit, with the extracted core, the undervoltage lockout and the sense replica's cascode. VOUT never passes 1.32 V, on a 1 ms ramp or on a dip, and on the way down the loop is held before VOUT has fallen 1% (hold margin at least 0).
+
+| Corner | 1 ms ramp: peak | Release | Hold | Hold margin | Dip to 1.0 V, 1 mA: peak | Dip to 1.4 V, 10 mA: peak |
+|---|---|---|---|---|---|---|
+| ss -40 C 1.8 V, wcs | 1.200 V | 1.556 V | 1.521 V | +0.17 mV | 1.201 V | 1.204 V |
+| sf -40 C 1.8 V | 1.200 V | 1.517 V | 1.474 V | +0.16 mV | 1.201 V | 1.201 V |
+| sf -40 C 3.6 V | 1.200 V | 1.519 V | 1.470 V | +0.32 mV | 1.203 V | 1.208 V |
+| ff 105 C 3.6 V, bcs | 1.201 V | 1.461 V | 1.383 V | +0.23 mV | 1.204 V | 1.209 V |
+| tt 27 C 3.3 V | 1.200 V | 1.456 V | 1.376 V | +0.24 mV | 1.203 V | 1.209 V |
+
+Each 2.2 ms ramp took 17 to 46 CPU minutes. The dip to 1.4 V holds the loop at the two cold corners (VOUT falls to 0 and restarts through the soft-start) and keeps it running at fast_hot and tt, where VOUT stays within 3 mV of 1.200 V.
 
 ## Why the 1 ms ramps stopped
 
