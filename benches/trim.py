@@ -242,8 +242,19 @@ class Bench:
         from where the transient ends. ngspice's own transient operating point starts with VIN
         already up and stopped in some mismatch draws at slow_cold."""
         vin = PATH[0][0]
-        self.session.command(f"alter @vin[pwl] = [ 0 0 {RAMP!r} {vin!r} ]")
-        self.transient(f"tran {STEP_DT!r} {POWER_UP_END!r}", "power-up")
+        # A few mismatch draws at fast_hot ended in NaN at VIN near 1 V with 20 ns steps; the
+        # same part is powered up again from a fresh load with 5 ns steps.
+        for step in (STEP_DT, STEP_DT / 4):
+            self.session.command(f"alter @vin[pwl] = [ 0 0 {RAMP!r} {vin!r} ]")
+            try:
+                self.transient(f"tran {step!r} {POWER_UP_END!r}", "power-up")
+                break
+            except ngspice.NgspiceError:
+                if step != STEP_DT:
+                    raise
+                self.retries += 1
+                note(f"the power-up with {step:g} s steps failed in ngspice; powering up again with {step / 4:g} s steps")
+                self.load(NO_HINT)
         self.load(self.solution("after power-up"))
 
     def move_code(self, code):
