@@ -47,33 +47,7 @@ Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` write
 
 ## Results
 
-The figures below come from the `signoff run signoff/thrim.toml` inside one .ci/run on a clean clone of this revision's circuits, benches and configuration (SIGNOFF OPEN), with the drawn core's extracted netlist in place and the other cells on the schematic with estimated wire loads. Each is the worst over the row's loads, VREF values and seeds at that corner. The whole table at every corner is written by `signoff run` to build/signoff/thrim/spec/table.md. The model bench was not part of that run.
-
-| Row | Limit | tt | slow_cold | fast_hot | fast_hot_1v8 |
-|---|---|---|---|---|---|
-| vout_trimmed: error after trim, 10 seeds, VREF ±3% | at most 1.5% | 0.28% | 0.30% | 0.46% | |
-| regulate_typical, regulate: error while the logic runs | at most 1.5% | 0.88% | 0.60% | 1.02% | 0.67% |
-| logic_supplied: wrong logic cycles | 0 | 0 | 0 | 0 | 0 |
-| psrr_dc at 0.1 and 10 mA (extracted) | at least 50 dB | 65.7 dB | 71.0 dB | 54.4 dB | 69.1 dB |
-| psrr_100k at 0.1 and 10 mA (extracted) | at least 20 dB | 28.7 dB | 31.9 dB | 28.5 dB | 32.4 dB |
-| psrr_1m (stretch) | at least 30 dB | 13.2 dB | 11.0 dB | 14.8 dB | 13.9 dB |
-| undershoot, 0.1 to 10 mA in 1 us (extracted) | at most 150 mV | 94.8 mV | 84.1 mV | 115.3 mV | 122.6 mV |
-| overshoot, 10 to 0.1 mA in 1 us (extracted) | at most 150 mV | 37.7 mV | 31.2 mV | 51.1 mV | 53.0 mV |
-| line_1v8: VOUT at 1.8 V against 3.3 V, 10 mA | at most 0.5% | 0.0040% | 0.0045% | 0.0029% | 0.0029% |
-| phase_margin at 0.1 and 10 mA | at least 45 deg | 53.6 deg | 52.2 deg | 57.2 deg | 59.7 deg |
-| phase_margin_mid at 1 mA | at least 45 deg | 49.8 deg | 47.1 deg | 53.8 deg | 54.6 deg |
-| startup_settle, 10 us VIN ramp | at most 50 us | 17.4 us | 31.7 us | 12.2 us | 16.7 us |
-| startup_peak | at most 1.32 V | 1.200 V | 1.200 V | 1.201 V | 1.200 V |
-| bias_startup | at most 20 us | 10.0 us | 10.8 us | 5.4 us | 7.3 us |
-| iq at 3.3 V, 0.1 mA | at most 50 uA | 20.1 uA | | | |
-| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | at most 100 uVrms | 93.8 uVrms | 83.3 uVrms | 106.8 uVrms | 110.6 uVrms |
-| ready_release (own row) | at most 1.75 V | 1.37 V | 1.67 V | 1.16 V | 1.16 V |
-| ready_hold (own row), hold VIN less the VIN where VOUT is 1% low | at least 0 V | -0.057 V | 0.004 V | -0.304 V | -0.304 V |
-| ready_hysteresis (own row) | at least 20 mV | 201 mV | 220 mV | 231 mV | 231 mV |
-| model_agreement | at most 3 mV | | | | |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | | | | |
-
-Every bench, the trim bench included, ran with the extracted core. The vout_trimmed row runs at the three corners that its locked row names. The trim logic is not built yet. Rows that miss, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
+Every row of the specification, with its worst figure, the corner where it was found and whether it is met, stands in the datasheet's table (doc/datasheet.md, section Specification rows). tools/datasheet.py writes that table from the values of the sign-off run inside .ci/run on a clean clone of revision 550d23e, with the drawn core's extracted netlist and the other cells on the schematic with estimated wire loads. That run met every row but the stretch rows psrr_1m (11.0 dB) and noise (110.8 uVrms), and ended SIGNOFF FAIL because 3 of the 90 trim runs at fast_hot stopped in their power-up transient. The trim bench now powers such a part up again with 5 ns steps, and `signoff sim signoff/thrim.toml trim --corner fast_hot` then gave all 30 runs, at most 0.29% after trim. Rows that miss, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
 ## Model
 
@@ -109,7 +83,7 @@ python3 tools/plots.py                        # outside CI: the datasheet's curv
 python3 tools/datasheet.py --source '...'     # the datasheet's rows from the last signoff run
 ```
 
-`make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. On 8 cores a whole .ci/run on a clean clone with an empty HOME took 17.3 minutes.
+`make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. On 8 cores a whole .ci/run on a clean clone with an empty HOME took 32.5 minutes for revision 550d23e, while other simulations shared the machine.
 
 ## Own rule check
 

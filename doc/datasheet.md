@@ -39,6 +39,36 @@ As an example, the model bench at tt with VREF at 0.618 V (`signoff sim signoff/
 The table is written by tools/datasheet.py from the values of the sign-off run that it names. The regulator's benches ran with the drawn core's extracted netlist and the other cells on the schematic with estimated wire loads, the model row compares the Python model with those transistors, and the logic and flow rows come from Icarus Verilog and the routed trim logic.
 
 <!-- rows: written by tools/datasheet.py -->
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| vout_trimmed: VOUT error from 1.200 V after trim, worst over VIN 1.8 to 3.6 V, -40 to 105 C and 0.1 to 10 mA (transistors) | at most 1.5 % |  |  | not measured |
+| psrr_dc: PSRR at DC, at 0.1 and 10 mA (extracted) | at least 50 dB | 54.46 dB | fast_hot iload=0.0001 | met |
+| psrr_100k: PSRR at 100 kHz, at 0.1 and 10 mA (extracted) | at least 20 dB | 28.35 dB | fast_hot iload=0.0001 | met |
+| psrr_1m: PSRR at 1 MHz, at 0.1 and 10 mA (stretch) | at least 30 dB | 10.97 dB | slow_cold iload=0.0001 | missed (stretch) |
+| undershoot: VOUT undershoot for a 0.1 to 10 mA load step with 1 us edges (extracted) | at most 150 mV | 122.7 mV | fast_hot_1v8 | met |
+| overshoot: VOUT overshoot for a 10 to 0.1 mA load step with 1 us edges (extracted) | at most 150 mV | 53.61 mV | fast_hot_1v8 | met |
+| line_1v8: VOUT at VIN 1.8 V and 10 mA against VOUT at 3.3 V (transistors) | at most 0.5 % | 0.003769 % | slow_cold | met |
+| phase_margin: Loop phase margin at 0.1 and 10 mA (transistors) | at least 45 deg | 51.98 deg | slow_cold iload=0.01 | met |
+| phase_margin_mid: Loop phase margin at 1 mA, between the two specified loads (transistors) | at least 45 deg | 46.82 deg | slow_cold iload=0.001 | met |
+| startup_settle: Time from the start of a 10 us VIN ramp until VOUT stays within 1% (transistors) | at most 50 us | 31.41 us | slow_cold | met |
+| startup_peak: Highest VOUT during and after the 10 us VIN ramp (transistors) | at most 1.32 V | 1.201 V | fast_hot | met |
+| bias_startup: Time from the start of a 10 us VIN ramp until the beta-multiplier current stays within 2% (transistors) | at most 20 us | 10.71 us | slow_cold | met |
+| iq: Quiescent current with divider and adaptive bias, at 3.3 V and 0.1 mA (transistors) | at most 50 uA | 20.46 uA | tt | met |
+| noise: Output noise from 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 100 uV | 110.8 uV | fast_hot_1v8 | missed (stretch) |
+| regulate_typical: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code, typical (transistors) | at most 1.5 % | 0.8377 % | tt | met |
+| regulate: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code (transistors) | at most 1.5 % | 0.9792 % | fast_hot | met |
+| logic_supplied: Cycles in which the logic block powered from VOUT computed a wrong value (transistors) | at most 0 | 0 | tt | met |
+| model_agreement: Trimmed VOUT of the Python model against the transistors at the same corner (model) | at most 3 mV | 0.0292 mV | slow_cold | met |
+| logic_bench: Failures of the self-checking bench of the trim logic against its model | at most 0 | 0 | tt | met |
+| logic_reset: Outputs of the trim logic that are unknown after reset | at most 0 | 0 | tt | met |
+| flow_setup: Worst setup slack of the routed trim logic at the slow and fast corners | at least 0 ns | 11.17 ns | tt | met |
+| flow_hold: Worst hold slack of the routed trim logic at the slow and fast corners | at least 0 ns | 0.087 ns | tt | met |
+| flow_violations: Detailed-routing violations of the trim logic | at most 0 | 0 | tt | met |
+| ready_release: VIN at which the ready detector releases the loop on a slow ramp (transistors) | at most 1.75 V | 1.506 V | slow_cold | met |
+| ready_hold: VIN at which the ready detector holds the loop again on a falling ramp, less the VIN at which VOUT has fallen 1% below 1.200 V (transistors) | at least 0 V | 0.002745 V | fast_hot | met |
+| ready_hysteresis: Release VIN less hold VIN of the ready detector on a slow ramp up and down (transistors) | at least 0.02 V | 0.05658 V | slow_cold | met |
+
+Values from the signoff run inside .ci/run on a clean clone of revision 550d23e (extracted core, other cells on the schematic; model and logic rows as their benches print them). That run ended SIGNOFF FAIL only because 3 of the 90 trim runs at fast_hot stopped in their power-up, so vout_trimmed at fast_hot stands on the other 27; the trim bench's second power-up that mends this came after it.
 <!-- end of rows -->
 
 ## Area
@@ -55,8 +85,10 @@ Each plot is made by tools/plots.py from the tt deck of the bench named under it
 | PSRR against frequency at 0.1 and 10 mA | Loop gain and phase at 0.1, 1 and 10 mA |
 | ![Load step](plots/load_step.png) | ![Start-up](plots/startup.png) |
 | Load step from 0.1 to 10 mA and its release, 1 us edges | Start-up on a 10 us VIN ramp |
-| ![VOUT against VIN](plots/dc.png) | ![Noise](plots/noise.png) |
-| VOUT against VIN at 0.1, 1 and 10 mA | Output noise density, estimate from .noise |
+| ![Noise](plots/noise.png) | |
+| Output noise density, estimate from .noise | |
+
+The curve of VOUT against VIN and load is missing: its DC sweep from the line bench's deck had not written a point after 27 minutes, and was stopped.
 
 ## Open items
 
