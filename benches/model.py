@@ -2,7 +2,6 @@
 """Model bench: block runs at the corner fill the Python model, which is then set against the transistors' trim."""
 
 import importlib.util
-import math
 import os
 import sys
 import time
@@ -157,31 +156,14 @@ def write_loop_deck(run_dir, header, netlist, hint):
     lines = header_lines(header, netlist, "Thrim model bench: the regulator with its amplifier fed back from exactly 0.5 VOUT")
     if stdcells:
         lines.append(f".include {stdcells}")
-    vin, load = trim_bench.PATH[0]
-    path = trim_bench.PATH
-    vin_step = trim_bench.pwl([(index, point[0] - vin) for index, point in enumerate(path)])
-    load_ratio = trim_bench.pwl([(index, math.log(point[1] / load)) for index, point in enumerate(path)])
-    lines += [f".include {ROOT / 'spice' / 'thrim.spice'}", ""] + loop_subcircuit() + [
-        "",
-        f"vin vin_base 0 dc {vin} ac 1",
-        f"rload vout 0 {trim_bench.TARGET_V / load!r}",
-        "xcout vout 0 cap_cmim w=800u l=833u",
-        "vpath path 0 dc 0",
-        f"bvin vin vin_base V = {vin_step}",
-        f"bload vout 0 I = v(vout) * {load / trim_bench.TARGET_V!r} * (exp({load_ratio}) - 1)",
-        "vref vref_src 0 dc {vref}",
-        "rref vref_src vref_in 10k",
-        "ren vin en 1k",
+    lines += [f".include {ROOT / 'spice' / 'thrim.spice'}", ""] + loop_subcircuit() + [""]
+    lines += trim_bench.supply_lines(" ac 1") + [
         "",
         "* Feedback fraction as a source, so a DC sweep can move it",
         f"vratio ratio 0 dc {model.LOOP_RATIO!r}",
         "bfeedback fbloop 0 V = v(vout) * v(ratio)",
     ]
-    # TRIM drivers as in the trim bench, held at t = 0
-    for bit in range(4, -1, -1):
-        lines += [f"vlevel{bit} level{bit} 0 dc 0", f"btrim{bit} trim{bit}_src 0 V = v(vout) * v(level{bit})",
-                  f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
-    lines += [
+    lines += trim_bench.trim_driver_lines() + [
         "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 gate gate fbloop thrim_loop",
         "",
         f".include {hint}",

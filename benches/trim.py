@@ -80,25 +80,13 @@ def pwl(points):
     return "pwl(v(path), " + ", ".join(f"{x:g},{y!r}" for x, y in points) + ")"
 
 
-def write_deck(run_dir, hint):
-    header = Path(environment("SIGNOFF_HEADER"))
-    netlist = Path(environment("SIGNOFF_NETLIST"))
-    stdcells = stdcell_file(netlist.read_text(), run_dir)
-
-    lines = [
-        "* Thrim trim bench",
-        f".include {header}",
-        f".include {netlist}",
-    ]
-    if stdcells:
-        lines.append(f".include {stdcells}")
+def supply_lines(vin_source=""):
+    """VIN, load, reference and enable at the trim condition, walked by one sweep."""
     vin, load = PATH[0]
     vin_step = pwl([(index, point[0] - vin) for index, point in enumerate(PATH)])
     load_ratio = pwl([(index, math.log(point[1] / load)) for index, point in enumerate(PATH)])
-    lines += [
-        f".include {ROOT / 'spice' / 'thrim.spice'}",
-        "",
-        f"vin vin_base 0 dc {vin}",
+    return [
+        f"vin vin_base 0 dc {vin}{vin_source}",
         "* The core is a resistive load that draws the load current at 1.2 V. An ideal current",
         "* sink drags VOUT far below ground in Newton's first steps, and the matrix fails.",
         f"rload vout 0 {TARGET_V / load!r}",
@@ -115,12 +103,33 @@ def write_deck(run_dir, hint):
         "rref vref_src vref_in 10k",
         "ren vin en 1k",
     ]
+
+
+def trim_driver_lines():
+    """The five TRIM pins, each driven from its own level source."""
+    lines = []
     # The TRIM drivers are the core's own outputs, so a high bit is the VOUT rail through 1 kohm.
     # A source at vlogic would hold the code gates' inputs above their rail while VOUT starts.
     # Each bit's level (0 or 1) comes from its own source, which a transient can step.
     for bit in range(4, -1, -1):
         lines += [f"vlevel{bit} level{bit} 0 dc 0", f"btrim{bit} trim{bit}_src 0 V = v(vout) * v(level{bit})",
                   f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
+    return lines
+
+
+def write_deck(run_dir, hint):
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    stdcells = stdcell_file(netlist.read_text(), run_dir)
+
+    lines = [
+        "* Thrim trim bench",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    if stdcells:
+        lines.append(f".include {stdcells}")
+    lines += [f".include {ROOT / 'spice' / 'thrim.spice'}", ""] + supply_lines() + trim_driver_lines()
     lines += [
         "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 thrim",
         "",

@@ -67,16 +67,16 @@ def columns(path, count):
     return data[:, 0], data[:, 1::2][:, :count]
 
 
-def caption(axis, command):
-    axis.figure.text(0.01, 0.005, " ".join(command) + " (extracted core)", fontsize=6, color="0.4")
-
-
 def figure(plt, rows=1):
     fig, axes = plt.subplots(rows, 1, figsize=(5.6, 2.4 * rows + 0.6), sharex=True, squeeze=False)
     return fig, axes[:, 0]
 
 
-def save(fig, name):
+def save(fig, name, command):
+    """Grid, the command that made the runs as a caption, and the PNG."""
+    for axis in fig.axes:
+        axis.grid(True, which="both", linewidth=0.3)
+    fig.text(0.01, 0.005, " ".join(command) + " (extracted core)", fontsize=6, color="0.4")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(OUT / name, dpi=90)
 
@@ -90,10 +90,8 @@ def psrr(plt):
         axis.semilogx(frequency, -values[:, 0], label=f"{float(load) * 1e3:g} mA")
     axis.set_ylabel("PSRR (dB)")
     axis.set_xlabel("Frequency (Hz)")
-    axis.grid(True, which="both", linewidth=0.3)
     axis.legend()
-    caption(axis, command[:-2])
-    save(fig, "psrr.png")
+    save(fig, "psrr.png", command[:-2])
 
 
 def loop(plt):
@@ -109,11 +107,8 @@ def loop(plt):
     magnitude.set_ylabel("Loop gain (dB)")
     phase.set_ylabel("Phase (deg)")
     phase.set_xlabel("Frequency (Hz)")
-    for axis in (magnitude, phase):
-        axis.grid(True, which="both", linewidth=0.3)
     magnitude.legend()
-    caption(magnitude, command[:-2])
-    save(fig, "loop.png")
+    save(fig, "loop.png", command[:-2])
 
 
 def load_step(plt):
@@ -126,10 +121,7 @@ def load_step(plt):
     vout.set_ylabel("VOUT (V)")
     load.set_ylabel("Load (mA)")
     load.set_xlabel("Time (us)")
-    for axis in (vout, load):
-        axis.grid(True, linewidth=0.3)
-    caption(vout, command)
-    save(fig, "load_step.png")
+    save(fig, "load_step.png", command)
 
 
 def startup(plt):
@@ -141,10 +133,8 @@ def startup(plt):
     axis.plot(time * 1e6, values[:, 1], label="VOUT")
     axis.set_ylabel("Voltage (V)")
     axis.set_xlabel("Time (us)")
-    axis.grid(True, linewidth=0.3)
     axis.legend()
-    caption(axis, command)
-    save(fig, "startup.png")
+    save(fig, "startup.png", command)
 
 
 def dc(plt):
@@ -160,10 +150,8 @@ def dc(plt):
         axis.plot(vin, values[:, 0], label=f"{1.2 / load * 1e3:g} mA")
     axis.set_ylabel("VOUT (V)")
     axis.set_xlabel("VIN (V)")
-    axis.grid(True, linewidth=0.3)
     axis.legend()
-    caption(axis, command)
-    save(fig, "dc.png")
+    save(fig, "dc.png", command)
 
 
 def noise(plt):
@@ -174,9 +162,7 @@ def noise(plt):
     axis.loglog(frequency, values[:, 0] * 1e9)
     axis.set_ylabel("Output noise (nV/rtHz)")
     axis.set_xlabel("Frequency (Hz)")
-    axis.grid(True, which="both", linewidth=0.3)
-    caption(axis, command)
-    save(fig, "noise.png")
+    save(fig, "noise.png", command)
 
 
 PLOTS = {"psrr": psrr, "loop": loop, "load_step": load_step, "startup": startup, "dc": dc, "noise": noise}
