@@ -4,7 +4,7 @@ Design review
 The plan was reviewed by reading, against the specification and its locked limits, before any
 circuit was drawn. A second reading added two cases, and a review of the first cut added F1 to
 F10, and the slow-ramp runs added F11. Each finding below gives the failing case, its severity, the fix, and the test or run that
-covers it now. Figures come from ``signoff run signoff/thrim.toml`` with the extracted core and the
+covers it now. Figures come from the ``signoff run signoff/thrim.toml`` inside .ci/run on a clean clone of revision 550d23e, with the extracted core and the
 other cells on the schematic, at the four corners, unless a row says otherwise.
 
 .. list-table::
@@ -20,12 +20,12 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - Line and DC PSRR budgeted on loop gain leave about 34 dB and 25 mV at 1.8 V, 10 mA, slow and cold.
      - Serious
      - Amplifier gain and PSRR budgeted as beta*A_ea/(1 - a_g).
-     - Rows psrr_dc and line_1v8 at every corner (worst 54.4 dB at fast_hot and 0.1 mA, and 0.0045% at slow_cold). The amplifier's own gain is printed by the loop bench as ea_gain_db: 59.6 dB at slow_cold and 10 mA, just short of the plan's 60 dB target, while the rows that the target serves are met.
+     - Rows psrr_dc and line_1v8 at every corner (worst 54.5 dB at fast_hot and 0.1 mA, and 0.0038% at slow_cold). The amplifier's own gain is printed by the loop bench as ea_gain_db: 59.6 dB at slow_cold and 10 mA, just short of the plan's 60 dB target, while the rows that the target serves are met.
    * - R2
      - PSRR at 100 kHz and 0.1 mA at 14 to 19 dB without a gate-to-VIN capacitor.
      - Serious
-     - Not taken: the 5 pF gate-to-VIN capacitor raised the undershoot to 198 mV. Without it PSRR at 100 kHz is 28.5 dB or more at every corner and load.
-     - Row psrr_100k at every corner on the extracted core (worst 28.5 dB at fast_hot and 0.1 mA).
+     - Not taken: the 5 pF gate-to-VIN capacitor raised the undershoot to 198 mV. Without it PSRR at 100 kHz is 28.3 dB or more at every corner and load.
+     - Row psrr_100k at every corner on the extracted core (worst 28.3 dB at fast_hot and 0.1 mA).
    * - R3
      - One series injection at the gate reads about 39 dB where the loop gain is 0 dB.
      - Serious
@@ -35,12 +35,12 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - Separate adaptive devices shift the offset by 3 to 4 mV sigma between loads.
      - Serious
      - The sense current joins the static current in one bias diode, and every branch mirrors it.
-     - Row vout_trimmed with 10 mismatch seeds, swept over 0.1, 1 and 10 mA (worst 0.46% at fast_hot, 90 trims on the extracted core).
+     - Row vout_trimmed with 10 mismatch seeds, swept over 0.1, 1 and 10 mA (0.46% worst in the previous revision's run; in the clean-clone run of 550d23e three fast_hot trims stopped in their power-up, and with the trim bench's second power-up `signoff sim` gave all 30 fast_hot trims, 0.29% worst).
    * - R5
      - A gate slewing evenly over the 1 us edge leaves 1.5 to 2 nC missing.
      - Serious
      - Cascode compensation moves the gate with VOUT (Cc of 9.5 pF, about 2.5 times the gate's capacitance at 0.1 mA); the probe of F2 shows Cc carrying nearly all of the gate's charge in the dip.
-     - Rows undershoot and overshoot at every corner on the extracted core (worst 122.6 and 53.0 mV at fast_hot_1v8).
+     - Rows undershoot and overshoot at every corner on the extracted core (worst 122.7 and 53.6 mV at fast_hot_1v8).
    * - R6
      - Gates see 3.6 V at the top of the VIN range.
      - Serious
@@ -67,7 +67,7 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - Flip-flops in the trim path cost CI about two hours of transients.
      - Serious
      - While RST_N is low the select follows TRIM, so trim runs stay operating points.
-     - Not built yet: thrim_ctl (pending).
+     - rtl/thrim_ctl.sv does this, and its Icarus testbench (logic_bench) checks the select against TRIM through reset and after release. thrim_ctl is not yet wired into the macro, so the trim bench still drives the combinational thrim_code (pending).
    * - R11
      - Input-pair headroom checked at fb = 0.6 V and static current only.
      - Minor
@@ -82,7 +82,7 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - Releasing RST_N returns the applied code to the middle and moves VOUT by 3%.
      - Serious
      - thrim_ctl keeps the select on TRIM until its synchroniser and applied code both hold TRIM.
-     - Not built yet: thrim_ctl, its release test at nonzero codes (pending).
+     - Row logic_bench: the testbench releases RST_N at nonzero codes, -16 and +15 among them, with 0 failures, and the planted fault ctl_no_tracking (handover without waiting) is caught. On transistors only the routed cells were checked alone, in ngspice at tt (release at +7, then a step to +8); a release inside the regulator waits for thrim_ctl to be wired (pending).
    * - S2
      - Rows that the specification binds on the extracted layout pass on the schematic.
      - Serious
@@ -97,7 +97,7 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - The undershoot missed at fast_hot_1v8 (157.5 mV) and had 6 mV left at fast_hot, on the schematic.
      - Serious
      - Cc 7 to 9.5 pF, NMOS cascodes four times wider, input pair at W/L 25 (note on the load-step margin, five recorded attempts). 122 mV on the schematic against the 120 mV target, 2 mV over it.
-     - Row undershoot on the extracted core: 122.6 mV at fast_hot_1v8, 115.3 mV at fast_hot; rows phase_margin and phase_margin_mid (worst 47.1 deg at slow_cold and 1 mA, extracted, against the plan's 52 deg target).
+     - Row undershoot on the extracted core: 122.7 mV at fast_hot_1v8, 115.7 mV at fast_hot; rows phase_margin and phase_margin_mid (worst 46.8 deg at slow_cold and 1 mA, extracted, against the plan's 52 deg target).
    * - F3
      - The folding sinks sat at the triode edge at slow_cold (0.062 V against 0.094 V at 0.1 mA).
      - Serious
@@ -107,7 +107,7 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - The phase margin falls about 2.4 deg per pF on fbo.
      - Serious
      - Cc's bottom plates on VOUT and top plates on fbo, dropped into the channel over the input pair; fbo carries 121 fF of wiring in the extraction.
-     - Row phase_margin_mid on the extracted core: 47.1 deg at slow_cold and 1 mA against 47.8 deg on the schematic.
+     - Row phase_margin_mid on the extracted core: 46.8 deg at slow_cold and 1 mA against 47.8 deg on the schematic before the replica's cascode.
    * - F5
      - The run bench judged from 0.35 us, gave each trim step 300 ns, and stopped at the first step at ff, 105 C, 1.8 V.
      - Serious
@@ -132,7 +132,7 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - The start-up bench judged settling against its own final value.
      - Minor
      - Settled means within 1% of the final value and of 1.200 V.
-     - Row startup_settle (31.7 us at slow_cold, extracted core).
+     - Row startup_settle (31.4 us at slow_cold, extracted core, clean-clone run of 550d23e).
    * - F8
      - Comments and notes disagreed with the simulation (amplifier Vsg and currents, cascode current ratio, R11).
      - Minor
@@ -142,4 +142,4 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - The 10 to 0.1 mA release rings (+28 then -27 mV at about 1 MHz).
      - Minor
      - Explained in the note on the release ringing: the amplifier still runs at its 10 mA bias when the edge ends, and the filtered sense line decays over about 1 us.
-     - Row overshoot (53.0 mV at fast_hot_1v8, extracted core); a curve of the datasheet later.
+     - Row overshoot (53.6 mV at fast_hot_1v8, extracted core, clean-clone run of 550d23e), and the load-step curve of the datasheet.
