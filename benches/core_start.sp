@@ -3,7 +3,7 @@ Thrim core start-up from zero current with its neighbours, VIN ramped from 0 in 
 .include spice/thrim_pass.spice
 .include spice/thrim_ladder.spice
 .include spice/thrim_trim.spice
-.include spice/thrim_code.spice
+.include spice/thrim_ctl.spice
 .include benches/rig.spice
 
 vin vin 0 pwl(0 0 10u {vdd})

@@ -164,7 +164,7 @@ def write_loop_deck(run_dir, header, netlist, hint):
         "bfeedback fbloop 0 V = v(vout) * v(ratio)",
     ]
     lines += trim_bench.trim_driver_lines() + [
-        "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 gate gate fbloop thrim_loop",
+        "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 clk rst_n gate gate fbloop thrim_loop",
         "",
         f".include {hint}",
         ".end",

@@ -1,7 +1,7 @@
-* Bench rig: the regulator with its reference, enable, trim and output capacitor
+* Bench rig: the regulator with its reference, enable, trim, trim logic inputs and output capacitor
 * Decks name it xrig and its nets vin, vout and gate; a deck that does not open the loop ties GATE_EA to gate.
 .subckt rig VIN VOUT GATE_EA GATE
-xdut VIN 0 VOUT vref en trim4 trim3 trim2 trim1 trim0 GATE_EA GATE thrim_blocks
+xdut VIN 0 VOUT vref en trim4 trim3 trim2 trim1 trim0 clk rst_n GATE_EA GATE thrim_blocks
 
 * Bandgap through 10 kohm, EN tied to VIN, TRIM low through the driver's 1 kohm
 vbandgap bandgap 0 {vref}
@@ -12,6 +12,10 @@ rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+
+* Trim logic held in reset with its clock stopped, so its select word follows TRIM
+rclk clk 0 1k
+rrst rst_n 0 1k
 
 * Core decoupling, 1 nF of cap_cmim
 xcout VOUT 0 cap_cmim w=800u l=833.3u

@@ -2,14 +2,16 @@ Thrim main function: the regulator powers clocked logic while the trim steps acr
 .include spice/thrim.spice
 .include benches/load_logic.spice
 
-* VIN ramps from 0 in 10 us and the regulator starts up on its own, with the logic in reset and
-* the clock stopped. The clock starts at tclk0 and the error is judged from that first edge to the
-* end. Each trim step gets tsettle before VOUT is held to its new target. The clock runs at 10 MHz
-* rather than the core's 50 MHz to bound the CPU time: with the extracted core every cycle costs
-* several seconds, and at 20 MHz the run at slow_cold did not finish in 20 minutes. The start-up
-* settles within 1% by 32 us at slow_cold, so the clock starts at 36.2 us. With the first edge at
-* 36 us the run at tt stopped at 38.7 us with a time step too small, 'cause unrecorded'.
-.param tclk=100n tclk0=36.2u tstep1={tclk0+1.5u} tstep2={tclk0+3.1u} tsettle=0.8u tend={tclk0+4.7u}
+* VIN ramps from 0 in 10 us and the regulator starts up on its own at t = -1, with both blocks of
+* logic in reset and the clock stopped. The clock starts at tclk0 and RST_N rises two periods
+* later, so the trim logic leaves reset at a nonzero code and must hold it. TRIM then moves to
+* t = +1, which the logic walks through t = 0 one step per period, and back to t = 0. The error is
+* judged from the first clock edge to the end, and each move gets tband to reach its new code
+* through the synchroniser and to settle. The clock runs at 10 MHz rather than the core's 50 MHz
+* to bound the CPU time: with the extracted core every cycle costs several seconds. The start-up
+* settles within 1% by 32 us at slow_cold, so the clock starts at 36.2 us; with the first edge at
+* 36 us the run at tt once stopped at 38.7 us with a time step too small, 'cause unrecorded'.
+.param tclk=100n tclk0=36.2u tstep1={tclk0+1.42u} tstep2={tclk0+3.12u} tband=1.2u tend={tclk0+4.92u}
 
 * Supply, reference through 10 kohm, enable through 1 kohm
 vin vin 0 pwl(0 0 10u {vdd})
@@ -17,32 +19,40 @@ vbandgap bandgap 0 {vref}
 rbandgap bandgap vref 10k
 ren vin en 1k
 
-* Trim word from the MCU's register: t = 0, then -1 (11111), then 0 again
-vtrim tword 0 pwl(0 0 {tstep1} 0 {tstep1+200p} {vlogic} {tstep2} {vlogic} {tstep2+200p} 0)
-rtrim4 tword trim4 1k
-rtrim3 tword trim3 1k
-rtrim2 tword trim2 1k
-rtrim1 tword trim1 1k
-rtrim0 tword trim0 1k
+* Trim word from the MCU's register, whose high level comes up with VOUT: t = -1 (11111), then
+* +1 (00001), then 0 (00000)
+vlevel4 level4 0 pwl(0 1 {tstep1} 1 {tstep1+200p} 0)
+vlevel0 level0 0 pwl(0 1 {tstep2} 1 {tstep2+200p} 0)
+btrim4 tword4 0 V = v(level4) * min(v(vout), {vlogic})
+btrim0 tword0 0 V = v(level0) * min(v(vout), {vlogic})
+rtrim4 tword4 trim4 1k
+rtrim3 tword4 trim3 1k
+rtrim2 tword4 trim2 1k
+rtrim1 tword4 trim1 1k
+rtrim0 tword0 trim0 1k
 
-xdut vin 0 vout vref en trim4 trim3 trim2 trim1 trim0 thrim
+* Clock and reset from the MCU, shared by the trim logic and the logic load. Reset rises while
+* CLK is low, 5 ns before a rising edge, as the load's checker expects.
+vclk clock 0 pulse(0 {vlogic} {tclk0} 150p 150p {tclk/2-150p} {tclk})
+vrst reset 0 pwl(0 0 {tclk0+2*tclk-5n} 0 {tclk0+2*tclk-5n+200p} {vlogic})
+rclk clock clk 100
+rrst reset rst_n 1k
+rclkctl clock clk_ctl 100
+rrstctl reset rst_n_ctl 1k
+
+xdut vin 0 vout vref en trim4 trim3 trim2 trim1 trim0 clk_ctl rst_n_ctl thrim
 
 * Output: core decoupling, a resistor that draws 10 mA at 1.2 V, and the clocked logic
 xcout vout 0 cap_cmim w=800u l=833.3u
 rload vout 0 {1.2/10m}
-vclk clock 0 pulse(0 {vlogic} {tclk0} 150p 150p {tclk/2-150p} {tclk})
-rclk clock clk 100
-* Reset rises while CLK is low, 5 ns before a rising edge, as the checker expects
-vrst reset 0 pwl(0 0 {tclk0+2*tclk-5n} 0 {tclk0+2*tclk-5n+200p} {vlogic})
-rrst reset rst_n 1k
 xload vout 0 clk rst_n err thrim_load
 
-* Deviation in percent from the target of the applied code, 1.200 V at t = 0 and 0.39% lower at
-* t = -1. For tsettle after each step VOUT may lie anywhere between the two targets, and any
-* excursion beyond them counts.
-.param vlow={1.2*(1-0.0039)}
-vupper upper 0 pwl(0 1.2 {tstep1+tsettle} 1.2 {tstep1+tsettle+1p} {vlow} {tstep2} {vlow} {tstep2+1p} 1.2)
-vlower lower 0 pwl(0 1.2 {tstep1} 1.2 {tstep1+1p} {vlow} {tstep2+tsettle} {vlow} {tstep2+tsettle+1p} 1.2)
+* Deviation in percent from the target of the applied code, 0.39% per step about 1.200 V. While a
+* move settles VOUT may lie anywhere between the old and the new target, and any excursion
+* beyond them counts.
+.param vminus={1.2*(1-0.0039)} vplus={1.2*(1+0.0039)}
+vupper upper 0 pwl(0 {vminus} {tstep1} {vminus} {tstep1+1p} {vplus} {tstep2+tband} {vplus} {tstep2+tband+1p} 1.2)
+vlower lower 0 pwl(0 {vminus} {tstep1+tband} {vminus} {tstep1+tband+1p} {vplus} {tstep2} {vplus} {tstep2+1p} 1.2)
 bdeviation deviation 0 v=100*max(v(vout) - v(upper), v(lower) - v(vout))/1.2
 .meas tran error_pct max v(deviation) from={tclk0} to={tend}
 
@@ -51,7 +61,7 @@ bwrong wrong 0 v=v(err)/{tclk}
 .meas tran logic_errors integ v(wrong) from={tclk0+2*tclk+5n} to={tend}
 
 .save v(vout) v(err) v(deviation) v(wrong)
-.tran 2n {tend} 0 5n
+.tran 2n {tend} 0 20n
 
 .control
 * The power-up is part of the transient, because ngspice's transient operating point ends with

@@ -10,7 +10,7 @@
 .include cells.inc
 .include save.inc
 
-xdut vin 0 vout vref en trim4 trim3 trim2 trim1 trim0 thrim
+xdut vin 0 vout vref en trim4 trim3 trim2 trim1 trim0 clk rst_n thrim
 
 * Supply and enable; EN follows VIN through its driver's 1 kohm, drops at 70 us and returns at 110 us
 vin vin 0 pwl(0 0 10u 3.6)
@@ -25,6 +25,8 @@ rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+rclk clk 0 1k
+rrst rst_n 0 1k
 xcout vout 0 cap_cmim w=800u l=833.3u
 rload vout 0 1.2k
 

@@ -106,7 +106,7 @@ def supply_lines(vin_source=""):
 
 
 def trim_driver_lines():
-    """The five TRIM pins, each driven from its own level source."""
+    """The five TRIM pins, each driven from its own level source, and the trim logic's CLK and RST_N."""
     lines = []
     # The TRIM drivers are the core's own outputs, so a high bit is the VOUT rail through 1 kohm.
     # A source at vlogic would hold the code gates' inputs above their rail while VOUT starts.
@@ -114,6 +114,9 @@ def trim_driver_lines():
     for bit in range(4, -1, -1):
         lines += [f"vlevel{bit} level{bit} 0 dc 0", f"btrim{bit} trim{bit}_src 0 V = v(vout) * v(level{bit})",
                   f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
+
+    # Trim logic held in reset with its clock stopped, so the select word follows TRIM
+    lines += ["rclk clk 0 1k", "rrst rst_n 0 1k"]
     return lines
 
 
@@ -131,7 +134,7 @@ def write_deck(run_dir, hint):
         lines.append(f".include {stdcells}")
     lines += [f".include {ROOT / 'spice' / 'thrim.spice'}", ""] + supply_lines() + trim_driver_lines()
     lines += [
-        "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 thrim",
+        "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 clk rst_n thrim",
         "",
         f".include {hint}",
         ".end",

@@ -1,12 +1,12 @@
 * thrim: top level of the regulator macro
-.subckt thrim VIN VSS VOUT VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xblocks VIN VSS VOUT VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 gate gate thrim_blocks
+.subckt thrim VIN VSS VOUT VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK RST_N
+xblocks VIN VSS VOUT VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK RST_N gate gate thrim_blocks
 .ends thrim
 
 * The cells and their wiring; the loop-gain bench opens the gate net between GATE_EA and GATE
-.subckt thrim_blocks VIN VSS VOUT VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GATE_EA GATE
+.subckt thrim_blocks VIN VSS VOUT VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK RST_N GATE_EA GATE
 
-xcode VOUT VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 g4 g3 g2 g1 g0 thrim_code
+xctl VOUT VSS CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 g4 g3 g2 g1 g0 thrim_ctl
 xtrim VIN VSS VREF EN g4 g3 g2 g1 g0 rail ena enb s4 s3 s2 s1 s0 sb4 sb3 sb2 sb1 sb0 thrim_trim
 xcore VIN VSS VREF fb VOUT GATE_EA sense rail ena enb pub thrim_core
 xpass VIN VSS VOUT GATE sense pub thrim_pass

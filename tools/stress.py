@@ -314,7 +314,7 @@ def main(argv=None):
     try:
         files = leaf_files(options.config)
         subckts = read_netlist(files)
-        bench = ["vin", "0", "vout", "vref", "en", "trim4", "trim3", "trim2", "trim1", "trim0"]
+        bench = ["vin", "0", "vout", "vref", "en", "trim4", "trim3", "trim2", "trim1", "trim0", "clk", "rst_n"]
         devices = flatten(subckts, "thrim", bench, "xdut")
         if not devices:
             raise StressError("the regulator holds no sg13_hv device")
