@@ -11,7 +11,7 @@ Thrim main function: the regulator powers clocked logic while the trim steps acr
 * to bound the CPU time: with the extracted core every cycle costs several seconds. The start-up
 * settles within 1% by 32 us at slow_cold, so the clock starts at 36.2 us; with the first edge at
 * 36 us the run at tt once stopped at 38.7 us with a time step too small, 'cause unrecorded'.
-.param tclk=100n tclk0=36.2u tstep1={tclk0+1.42u} tstep2={tclk0+3.12u} tband=1.2u tend={tclk0+4.92u}
+.param tclk=100n tclk0=36.2u tstep1={tclk0+1.02u} tstep2={tclk0+2.62u} tband=1.2u tend={tclk0+4.22u}
 
 * Supply, reference through 10 kohm, enable through 1 kohm
 vin vin 0 pwl(0 0 10u {vdd})
@@ -19,12 +19,12 @@ vbandgap bandgap 0 {vref}
 rbandgap bandgap vref 10k
 ren vin en 1k
 
-* Trim word from the MCU's register, whose high level comes up with VOUT: t = -1 (11111), then
-* +1 (00001), then 0 (00000)
+* Trim word from the MCU's register, which runs on VOUT: t = -1 (11111), then +1 (00001), then
+* 0 (00000)
 vlevel4 level4 0 pwl(0 1 {tstep1} 1 {tstep1+200p} 0)
 vlevel0 level0 0 pwl(0 1 {tstep2} 1 {tstep2+200p} 0)
-btrim4 tword4 0 V = v(level4) * min(v(vout), {vlogic})
-btrim0 tword0 0 V = v(level0) * min(v(vout), {vlogic})
+btrim4 tword4 0 V = v(level4) * v(vout)
+btrim0 tword0 0 V = v(level0) * v(vout)
 rtrim4 tword4 trim4 1k
 rtrim3 tword4 trim3 1k
 rtrim2 tword4 trim2 1k
@@ -61,7 +61,7 @@ bwrong wrong 0 v=v(err)/{tclk}
 .meas tran logic_errors integ v(wrong) from={tclk0+2*tclk+5n} to={tend}
 
 .save v(vout) v(err) v(deviation) v(wrong)
-.tran 2n {tend} 0 20n
+.tran 2n {tend} 0 5n
 
 .control
 * The power-up is part of the transient, because ngspice's transient operating point ends with

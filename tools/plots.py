@@ -20,6 +20,12 @@ CONFIG = "signoff/thrim.toml"
 OUT = ROOT / "doc" / "plots"
 CORNER = "tt"
 
+# VOUT against VIN: VIN held at 3.6 V, then falling to 1.2 V
+DC_LOADS = (1e-4, 1e-3, 1e-2)
+DC_HOLD = 10e-6
+DC_RAMP = 240e-6
+DC_LOW = 1.2
+
 
 class PlotError(Exception):
     pass
@@ -138,18 +144,28 @@ def startup(plt):
 
 
 def dc(plt):
+    """VOUT against VIN at three loads, from falling VIN ramps slow enough to be quasi-static.
+    DC sweeps from the line bench's operating point fell back to a transient operating point
+    at points near dropout and had written no point after 27 minutes."""
     command, (folder,) = simulate("line")
-    control = ["save v(vout)", "optran 0 0 0 10n 200u 20u"]
-    for load in (120, 1200, 12000):
-        control += [f"alter rload = {load}", "op", "dc vin 3.6 1.5 -0.05",
-                    f"wrdata dc_{load}.txt v(vout)"]
+    deck = (folder / "run.sp").read_text()
+    supply = "vin vin 0 dc 3.3"
+    if deck.count(supply) != 1:
+        raise PlotError(f"{folder}/run.sp has no line '{supply}'")
+    ramp = f"vin vin 0 pwl(0 3.6 {DC_HOLD} 3.6 {DC_HOLD + DC_RAMP} {DC_LOW})"
+    (folder / "run.sp").write_text(deck.replace(supply, ramp))
+    control = ["save v(vin) v(vout)"]
+    for load in DC_LOADS:
+        control += [f"alter rload = {1.2 / load!r}", f"tran 20n {DC_HOLD + DC_RAMP!r}",
+                    f"wrdata dc_{load:g}.txt v(vin) v(vout)"]
     rerun("line", folder, "\n".join(control))
     fig, (axis,) = figure(plt)
-    for load in (120, 1200, 12000):
-        vin, values = columns(folder / f"dc_{load}.txt", 1)
-        axis.plot(vin, values[:, 0], label=f"{1.2 / load * 1e3:g} mA")
+    for load in DC_LOADS:
+        time, values = columns(folder / f"dc_{load:g}.txt", 2)
+        falling = time >= DC_HOLD
+        axis.plot(values[falling, 0], values[falling, 1], label=f"{load * 1e3:g} mA")
     axis.set_ylabel("VOUT (V)")
-    axis.set_xlabel("VIN (V)")
+    axis.set_xlabel("VIN (V), falling 1 V in 100 us")
     axis.legend()
     save(fig, "dc.png", command)
 

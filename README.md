@@ -19,7 +19,8 @@ A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives t
        │     ▲ S[4:0], SB[4:0] on RAIL
        │  thrim_trim: clamped RAIL, undervoltage lockout, EN limiter, level shifters
        │     ▲ G[4:0] on VOUT
- TRIM ─┴─► thrim_code: sg13g2 XOR gates, two's complement to Gray
+ TRIM ─┴─► thrim_ctl: sg13g2 synchroniser and stepper, two's complement to Gray
+ CLK, RST_N ─┘
 ```
 
 | Cell | File | Contents |
@@ -28,8 +29,7 @@ A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives t
 | thrim_pass | spice/thrim_pass.spice | Pass device (3000 um), sense replica with its drain held near VOUT, gate pull-up |
 | thrim_ladder | spice/thrim_ladder.spice | rppd ladder and tap tree, typed out by design/ladder/ladder.py |
 | thrim_trim | spice/thrim_trim.spice | Clamped logic rail, undervoltage lockout (VIN against VREF), EN input, five level shifters |
-| thrim_code | spice/thrim_code.spice | Four XOR gates and a buffer on VOUT |
-| thrim_ctl | rtl/thrim_ctl.sv; spice/thrim_ctl.spice, generated from the routed netlist by flow/spice_netlist.py | Trim synchroniser and stepper; built, verified and routed, not yet wired into the macro |
+| thrim_ctl | rtl/thrim_ctl.sv; spice/thrim_ctl.spice, generated from the routed netlist by flow/spice_netlist.py | Trim synchroniser and stepper on VOUT (138 cells, 21 flip-flops) |
 | thrim | spice/thrim.spice | Top level with estimated wire loads |
 
 Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` writes from ngspice sweeps.
@@ -44,6 +44,8 @@ Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` write
 | VREF | input | 0.6 V ±3% | Bandgap reference through 10 kohm, gates only |
 | EN | input | 0 or VIN | High enables; low holds the pass gate at VIN and turns the bias off |
 | TRIM[4:0] | input | 0 or 1.2 V | Trim step t in two's complement, VOUT = 2 VREF (1 + 0.0039 t) |
+| CLK | input | 0 or 1.2 V | Trim clock, 1 MHz nominal, timed at 50 MHz |
+| RST_N | input | 0 or 1.2 V | Reset of the trim logic, active low; while low the select follows TRIM |
 
 ## Results
 
@@ -55,7 +57,7 @@ thrim/model.py predicts VOUT from block runs at one corner: the ladder's fractio
 
 ## Trim logic
 
-thrim_ctl (rtl/thrim_ctl.sv) synchronises TRIM to CLK and moves the applied code one step per clock period, so a later trim change moves VOUT by 0.39% at a time. While RST_N is low, and after its release until the synchroniser and the applied code hold TRIM, its select output is the Gray code of TRIM itself, so a trimmed part never steps back towards the middle code. Its Icarus testbench checks it against a reference model over reset releases at nonzero codes, single and multiple steps and changes during a step (`make logic`), and the OpenROAD flow routes it on the kit's cells at the 50 MHz timing clock (`make flow`). The note on the trim logic gives the figures. In this revision the select lines of the macro still come from thrim_code, which is on the pending list.
+thrim_ctl (rtl/thrim_ctl.sv) synchronises TRIM to CLK and moves the applied code one step per clock period, so a later trim change moves VOUT by 0.39% at a time. While RST_N is low, and after its release until the synchroniser and the applied code hold TRIM, its select output is the Gray code of TRIM itself, so a trimmed part never steps back towards the middle code. Its Icarus testbench checks it against a reference model over reset releases at nonzero codes, single and multiple steps and changes during a step (`make logic`), and the OpenROAD flow routes it on the kit's cells at the 50 MHz timing clock (`make flow`). The note on the trim logic gives the figures.
 
 The datasheet is doc/datasheet.md.
 
