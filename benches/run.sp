@@ -33,7 +33,7 @@ rtrim0 tword0 trim0 1k
 
 * Clock and reset from the MCU, shared by the trim logic and the logic load. Reset rises while
 * CLK is low, 5 ns before a rising edge, as the load's checker expects.
-vclk clock 0 pulse(0 {vlogic} {tclk0} 150p 150p {tclk/2-150p} {tclk})
+vclk clock 0 pulse(0 {vlogic} {tclk0} 1n 1n {tclk/2-1n} {tclk})
 vrst reset 0 pwl(0 0 {tclk0+2*tclk-5n} 0 {tclk0+2*tclk-5n+200p} {vlogic})
 rclk clock clk 100
 rrst reset rst_n 1k
@@ -61,7 +61,7 @@ bwrong wrong 0 v=v(err)/{tclk}
 .meas tran logic_errors integ v(wrong) from={tclk0+2*tclk+5n} to={tend}
 
 .save v(vout) v(err) v(deviation) v(wrong)
-.tran 2n {tend} 0 5n
+.tran 2n {tend} 0 20n
 
 .control
 * The power-up is part of the transient, because ngspice's transient operating point ends with

@@ -12,9 +12,9 @@
 
 xdut vin 0 vout vref en trim4 trim3 trim2 trim1 trim0 clk rst_n thrim
 
-* Supply and enable; EN follows VIN through its driver's 1 kohm, drops at 70 us and returns at 110 us
+* Supply and enable; EN follows VIN through its driver's 1 kohm, drops at 45 us and returns at 75 us
 vin vin 0 pwl(0 0 10u 3.6)
-ven endrive 0 pwl(0 0 10u 3.6 70u 3.6 70.1u 0 110u 0 110.1u 3.6)
+ven endrive 0 pwl(0 0 10u 3.6 45u 3.6 45.1u 0 75u 0 75.1u 3.6)
 ren endrive en 1k
 
 * Reference, trim word and load
@@ -34,7 +34,7 @@ rload vout 0 1.2k
 .control
 set num_threads=1
 set filetype=binary
-tran 10n 170u
+tran 10n 120u
 write stress.raw
 .endc
 .end

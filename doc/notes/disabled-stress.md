@@ -14,3 +14,7 @@ The disabled state now keeps pb a threshold below VIN. A 0.15 um by 50 um NMOS (
 | xbias.xmoffp (new) | | 2.90 V |
 
 The figures are from `make stress` (ff, 105 C, VIN 3.6 V, schematic). The worst gate-drain voltage of any device other than the disabled pass device is now 3.18 V (xmsense and xtrim.xmbt). The price is the disabled supply current, which rose from 1.9 uA to 7.0 uA in the same bench between 90 and 110 us (EN low) with a 100 um gate, and 1.05 mA was drawn while enabled at 1 mA. The gate was then shortened to 50 um, so that the device fits the drawn core's row of long gates; `make stress` still passes with the worst gate-drain voltage at 3.18 V, and the disabled current, about twice as large, was not measured again. No power-down current is specified yet.
+
+## Shorter bench with the trim logic in the netlist
+
+With thrim_ctl's 1442 transistors in the regulator, `make stress` took 6.3 minutes on one core. The bench now drops EN at 45 us instead of 70 us, returns it at 75 us instead of 110 us and ends at 120 us instead of 170 us, which still leaves the start-up at ff and 105 C settled before EN drops and after it returns. In that run (schematic, with thrim_ctl) `make stress` took 4.6 minutes and gave the same worst voltages as the longer timeline with the logic: 3.013 V gate to source (xcore.xbias.xmrp) and 3.163 V gate to drain, with no failure. The disabled pass device's 3.598 V gate to drain now falls at 75 us.
