@@ -80,11 +80,11 @@ def run(work, name, sources, top):
 
 
 def design_sources(netlist):
-    """The RTL, or a gate-level netlist with the kit's cell models."""
-    if netlist is None:
-        return [RTL]
+    """The RTL, or a gate-level netlist, with the kit's cell models (the RTL instantiates the
+    output multiplexers)."""
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-    return [netlist.resolve()] + [models / name for name in CELL_MODELS]
+    design = RTL if netlist is None else netlist.resolve()
+    return [design] + [models / name for name in CELL_MODELS]
 
 
 def main():

@@ -56,11 +56,17 @@ vlower lower 0 pwl(0 {vminus} {tstep1+tband} {vminus} {tstep1+tband+1p} {vplus} 
 bdeviation deviation 0 v=100*max(v(vout) - v(upper), v(lower) - v(vout))/1.2
 .meas tran error_pct max v(deviation) from={tclk0} to={tend}
 
+* The select word must hold t = -1 (Gray 10000) while the trim logic leaves reset and takes over,
+* up to the first trim change; any line that leaves its level counts
+bselect select 0 v=max(max(abs(v(xdut.xblocks.g4) - v(vout)), v(xdut.xblocks.g3)),
++ max(max(v(xdut.xblocks.g2), v(xdut.xblocks.g1)), v(xdut.xblocks.g0)))
+.meas tran release_select_v max v(select) from={tclk0} to={tstep1}
+
 * ERR is 1 V for one clock period per wrong step, so its integral over tclk counts them
 bwrong wrong 0 v=v(err)/{tclk}
 .meas tran logic_errors integ v(wrong) from={tclk0+2*tclk+5n} to={tend}
 
-.save v(vout) v(err) v(deviation) v(wrong)
+.save v(vout) v(err) v(deviation) v(wrong) v(select)
 .tran 2n {tend} 0 20n
 
 .control

@@ -78,6 +78,15 @@ module thrim_ctl (
     end
 
   // Select word
-  assign G = tracking ? gray(TRIM) : select;
+  // One kit multiplexer per line, instantiated so that synthesis cannot merge tracking into the
+  // Gray gates. A merged gate network glitched G2 and G1 to 0.9 and 1.0 V at the handover on the
+  // transistors; the multiplexer cell holds its output while both inputs are equal.
+  logic [4:0] trim_gray;
+
+  assign trim_gray = gray(TRIM);
+
+  for (genvar line = 0; line < 5; line++) begin : output_mux
+    sg13g2_mux2_1 select_mux (.X(G[line]), .A0(select[line]), .A1(trim_gray[line]), .S(tracking));
+  end
 
 endmodule

@@ -154,7 +154,7 @@ def dc(plt):
         raise PlotError(f"{folder}/run.sp has no line '{supply}'")
     ramp = f"vin vin 0 pwl(0 3.6 {DC_HOLD} 3.6 {DC_HOLD + DC_RAMP} {DC_LOW})"
     (folder / "run.sp").write_text(deck.replace(supply, ramp))
-    control = ["save v(vin) v(vout)"]
+    control = ["save v(vin) v(vout)", "optran 0 0 0 10n 60u 20u"]
     for load in DC_LOADS:
         control += [f"alter rload = {1.2 / load!r}", f"tran 20n {DC_HOLD + DC_RAMP!r}",
                     f"wrdata dc_{load:g}.txt v(vin) v(vout)"]

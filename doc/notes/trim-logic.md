@@ -1,8 +1,8 @@
 # Trim logic (thrim_ctl)
 
-thrim_ctl takes the place of thrim_code between the TRIM pins and the level shifters of thrim_trim. It is synthesised from rtl/thrim_ctl.sv into 138 sg13g2 cells (21 of them flip-flops) and runs from VOUT. Its job is to make a trim change reach the ladder one select line at a time, even when the microcontroller writes a new TRIM word many steps away from the old one.
+thrim_ctl sits between the TRIM pins and the level shifters of thrim_trim, where the first cut had thrim_code, four XOR gates and a buffer. It is synthesised from rtl/thrim_ctl.sv into 138 sg13g2 cells (21 of them flip-flops) and runs from VOUT. Its job is to make a trim change reach the ladder one select line at a time, even when the microcontroller writes a new TRIM word many steps away from the old one.
 
-TRIM is asynchronous to CLK, so each bit passes two flip-flops first (trim_meta, trim_sync). The applied code then moves one step per CLK period towards the synchronised word, in signed order, so a move from +15 to -16 walks down through every code and never wraps. The applied code is kept in Gray form in its own register (select), and every step changes one flip-flop. G is taken from select through the output multiplexer alone, so in normal operation one CLK period moves exactly one select line, and a TRIM edge that arrives while the stepper runs cannot disturb G. The Gray code is the one of thrim_code and of gray_select in thrim/trim.py: the code of t's five-bit two's complement pattern, all zeros at t = 0.
+TRIM is asynchronous to CLK, so each bit passes two flip-flops first (trim_meta, trim_sync). The applied code then moves one step per CLK period towards the synchronised word, in signed order, so a move from +15 to -16 walks down through every code and never wraps. The applied code is kept in Gray form in its own register (select), and every step changes one flip-flop. G is taken from select through the output multiplexer alone, so in normal operation one CLK period moves exactly one select line, and a TRIM edge that arrives while the stepper runs cannot disturb G. The Gray code is the one of the first cut's thrim_code and of gray_select in thrim/trim.py: the code of t's five-bit two's complement pattern, all zeros at t = 0.
 
 | Port | Direction | Function |
 |---|---|---|
