@@ -37,8 +37,10 @@ def word(code):
 
 def rtl_samples(folder):
     image = folder / "step.vvp"
+    models = KIT / "libs.ref" / "sg13g2_stdcell" / "verilog"
     subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(ROOT / "rtl" / "thrim_ctl.sv"),
-                    str(CASES / "thrim_ctl_step_tb.sv")], check=True)
+                    str(CASES / "thrim_ctl_step_tb.sv"), str(models / "sg13g2_stdcell.v"),
+                    str(models / "sg13g2_udp.v")], check=True)
     run = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, check=True)
     samples = {}
     for line in run.stdout.splitlines():
