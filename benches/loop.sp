@@ -2,6 +2,7 @@ Thrim loop gain, Tian's two injections at the gate ahead of the pass and sense g
 .include spice/thrim.spice
 .include benches/rig.spice
 .param iload=1m
+.option klu
 
 vin vin 0 {vdd}
 xrig vin vout gate_ea gate rig
@@ -15,17 +16,14 @@ iprobe 0 gate dc 0 ac 0
 
 .control
 save v(gate) v(gate_ea) i(vprobe) v(xrig.xdut.fb)
-
-* Power-up operating point with 10 ns steps; at slow_cold and 1 mA the configuration's 100 ns
-* steps end with every node at NaN during the supply ramp
-optran 0 0 0 10n 200u 20u
-
 ac dec 20 1m 1g
 let v_ea = v(gate_ea)
 let v_gate = v(gate)
 let v_fb = v(xrig.xdut.fb)
 alter vprobe ac = 0
 alter iprobe ac = 1
+
+* ngspice powers the regulator up again for this second analysis
 ac dec 20 1m 1g
 let i_probe = i(vprobe)
 wrdata loop.txt real(ac1.v_ea) imag(ac1.v_ea) real(ac1.v_gate) imag(ac1.v_gate) real(ac1.v_fb) imag(ac1.v_fb) real(i_probe) imag(i_probe)

@@ -2,6 +2,7 @@ Thrim supply rejection from VIN to VOUT
 .include spice/thrim.spice
 .include benches/rig.spice
 .param iload=1m
+.option klu
 
 vin vin 0 dc {vdd} ac 1
 xrig vin vout gate gate rig
@@ -10,11 +11,6 @@ rload vout 0 {1.2/iload}
 
 .control
 save v(vout)
-
-* Power-up operating point with 10 ns steps; at slow_cold and 0.1 mA the configuration's 100 ns
-* steps end with every node at NaN during the supply ramp
-optran 0 0 0 10n 200u 20u
-
 ac dec 20 1m 10meg
 meas ac gain_dc find vdb(vout) at=1m
 meas ac gain_100k find vdb(vout) at=100k

@@ -1,6 +1,7 @@
 Thrim ready detector: VIN at which the loop is released on a slow ramp up, and held again on the way down
 .include spice/thrim.spice
 .include benches/rig.spice
+.option klu
 
 * Slow ramp up to 2.2 V, so the bias and the rail follow VIN, then down to 0.8 V at the same rate
 vin vin 0 pwl(0 0 50u 2.2 60u 2.2 92u 0.8)
@@ -8,6 +9,8 @@ xrig vin vout gate gate rig
 rload vout 0 {1.2/1m}
 
 .control
+* VIN is 0 V at t = 0, so a short power-up of the bandgap source is the whole operating point
+optran 0 0 0 40n 2u 1u
 save v(vin) v(vout) v(xrig.xdut.xcore.xbias_hold) v(xrig.xdut.rail)
 tran 10n 92u
 let hold_low = v(xrig.xdut.xcore.xbias_hold) lt 0.5 * v(xrig.xdut.rail)
