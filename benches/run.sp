@@ -72,7 +72,9 @@ bwrong wrong 0 v=v(err)/{tclk}
 .control
 * The power-up is part of the transient, because ngspice's transient operating point ends with
 * every node at 0 V once the XSPICE checker is in the circuit. XSPICE's own step control stays
-* on (trtol 1): with trtol 7 the run stopped at clock edges near 40 and 63 us.
+* on (trtol 1): with trtol 7 the run stopped at clock edges near 40 and 63 us. VIN is 0 V at t = 0,
+* so a short power-up of the bandgap source is the whole operating point.
+optran 0 0 0 40n 2u 1u
 run
 * Leave at once, because batch mode would run the analysis a second time at exit
 quit
