@@ -29,7 +29,7 @@ A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives t
 | thrim_pass | spice/thrim_pass.spice | Pass device (3000 um), sense replica with its drain held near VOUT, gate pull-up |
 | thrim_ladder | spice/thrim_ladder.spice | rppd ladder and tap tree, typed out by design/ladder/ladder.py |
 | thrim_trim | spice/thrim_trim.spice | Clamped logic rail, undervoltage lockout (VIN against VREF), EN input, five level shifters |
-| thrim_ctl | rtl/thrim_ctl.sv; spice/thrim_ctl.spice, generated from the routed netlist by flow/spice_netlist.py | Trim synchroniser and stepper on VOUT (138 cells, 21 flip-flops) |
+| thrim_ctl | rtl/thrim_ctl.sv; spice/thrim_ctl.spice, generated from the routed netlist by flow/spice_netlist.py | Trim synchroniser and stepper on VOUT (155 cells, 21 flip-flops) |
 | thrim | spice/thrim.spice | Top level with estimated wire loads |
 
 Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` writes from ngspice sweeps.

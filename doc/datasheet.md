@@ -12,8 +12,7 @@ Thrim is a capacitor-less low-dropout regulator, a hard macro on IHP SG13G2. It 
 | Undervoltage lockout | Below about 1.37 V on a falling VIN the regulator is disabled as with EN low, and it restarts through its soft-start once VIN is above about 1.46 V (static thresholds at tt, set by a resistor ratio against VREF). |
 | Ready detector and soft-start | The loop is released only when replicas of the input pair and a tree switch have headroom. VOUT then rises as twice the soft-start voltage, with no overshoot. |
 | Trim input | TRIM[4:0] is the step t in two's complement, -16 to +15, and VOUT = 2 VREF (1 + 0.0039 t). |
-
-The trim logic thrim_ctl, which synchronises TRIM to a clock and steps the applied code one step per clock period, is built, verified and routed, but in this revision the select lines still come from the combinational thrim_code, and CLK and RST_N are not yet ports of the macro.
+| Trim logic | While RST_N is low the select word is the Gray code of TRIM, with no clock needed. After RST_N rises, TRIM is synchronised to CLK and the applied code moves one step per CLK period towards it, so a trim change of any size moves VOUT by 0.39% at a time. A part trimmed to a nonzero code keeps it through the release of RST_N. |
 
 ## Ports
 
@@ -25,8 +24,10 @@ The trim logic thrim_ctl, which synchronises TRIM to a clock and steps the appli
 | VREF | input | 0.6 V ±3% | Bandgap reference through 10 kohm, gates only |
 | EN | input | 0 or VIN | High enables |
 | TRIM[4:0] | input | 0 or 1.2 V | Trim step t in two's complement |
+| CLK | input | 0 or 1.2 V | Trim clock, 1 MHz nominal, timed at 50 MHz |
+| RST_N | input | 0 or 1.2 V | Reset of the trim logic, active low |
 
-Note that the disabled pass device holds VIN on its gate while VOUT is at 0 V, which puts up to 3.6 V across its gate oxide towards the drain. Every other sg13_hv gate sees at most 3.18 V at VIN = 3.6 V (own stress check, `make stress`, fast and hot).
+Note that the disabled pass device holds VIN on its gate while VOUT is at 0 V, which puts up to 3.6 V across its gate oxide towards the drain. Every other sg13_hv gate sees at most 3.16 V at VIN = 3.6 V (own stress check, `make stress`, fast and hot, schematic with the trim logic in).
 
 ## Trim procedure
 
@@ -73,7 +74,7 @@ Values from the signoff run inside .ci/run on a clean clone of revision 550d23e 
 
 ## Area
 
-The drawn core (bias, ready detector, soft-start and error amplifier) takes 19,618 um², about 157 by 125 um (`signoff run signoff/thrim_core.toml`). The rest is not drawn yet. A first estimate from the device areas is about 25,000 um² more: the pass device and its replica about 5,000 um², the ladder with its tree about 3,000 um², the trim cell with its 4 pF rail reservoir, the lockout's 9.2 Mohm divider and the level shifters about 7,000 um², and the routed trim logic 9,300 um² (its die from the flow, mostly the margin of the power ring).
+The drawn core (bias, ready detector, soft-start and error amplifier) takes 19,618 um², about 157 by 125 um (`signoff run signoff/thrim_core.toml`). The rest is not drawn yet. A first estimate from the device areas is about 25,000 um² more: the pass device and its replica about 5,000 um², the ladder with its tree about 3,000 um², the trim cell with its 4 pF rail reservoir, the lockout's 9.2 Mohm divider and the level shifters about 7,000 um², and the routed trim logic 9,500 um² (its die from the flow, mostly the margin of the power ring).
 
 ## Curves
 

@@ -1,6 +1,6 @@
 # Trim logic (thrim_ctl)
 
-thrim_ctl sits between the TRIM pins and the level shifters of thrim_trim, where the first cut had thrim_code, four XOR gates and a buffer. It is synthesised from rtl/thrim_ctl.sv into 138 sg13g2 cells (21 of them flip-flops) and runs from VOUT. Its job is to make a trim change reach the ladder one select line at a time, even when the microcontroller writes a new TRIM word many steps away from the old one.
+thrim_ctl sits between the TRIM pins and the level shifters of thrim_trim, where the first cut had thrim_code, four XOR gates and a buffer. It is synthesised from rtl/thrim_ctl.sv into 155 sg13g2 cells (21 of them flip-flops) and runs from VOUT. Its job is to make a trim change reach the ladder one select line at a time, even when the microcontroller writes a new TRIM word many steps away from the old one.
 
 TRIM is asynchronous to CLK, so each bit passes two flip-flops first (trim_meta, trim_sync). The applied code then moves one step per CLK period towards the synchronised word, in signed order, so a move from +15 to -16 walks down through every code and never wraps. The applied code is kept in Gray form in its own register (select), and every step changes one flip-flop. G is taken from select through the output multiplexer alone, so in normal operation one CLK period moves exactly one select line, and a TRIM edge that arrives while the stepper runs cannot disturb G. The Gray code is the one of the first cut's thrim_code and of gray_select in thrim/trim.py: the code of t's five-bit two's complement pattern, all zeros at t = 0.
 
@@ -62,11 +62,11 @@ The clock is 20 ns with 0.1 ns of uncertainty. TRIM and G get 4 ns of input and 
 
 | Result of `python3 flow/run.py` (routed, OpenRCX parasitics) | Value |
 |---|---|
-| Setup slack, slow / fast | 11.170 / 11.600 ns |
-| Hold slack, slow / fast | 0.351 / 0.087 ns |
+| Setup slack, slow / fast | 11.135 / 11.587 ns |
+| Hold slack, slow / fast | 0.360 / 0.092 ns |
 | Detailed-routing violations | 0 |
-| Die, with the stock TopMetal power ring | 96.4 by 96.4 um (0.0093 mm²) |
-| Core, cell area and utilisation | 61.0 by 56.7 um, 2306 um², 67% |
+| Die, with the stock TopMetal power ring | 97.4 by 97.4 um (0.0095 mm²) |
+| Core, cell area and utilisation | 3745 um², 2449 um², 65% |
 | Run time on this machine, alone or under `signoff sim signoff/thrim.toml flow` | 67 to 75 s |
 
 The worst setup path is TRIM to G through the Gray gates. The worst hold path is filled[2] to tracking at the fast corner, and the hold figure includes the 0.1 ns uncertainty. Most of the die is the margin of 17.5 um that the platform's power ring needs on each side.
