@@ -159,14 +159,18 @@ def dc(plt):
         control += [f"alter rload = {1.2 / load!r}", f"tran 20n {DC_HOLD + DC_RAMP!r}",
                     f"wrdata dc_{load:g}.txt v(vin) v(vout)"]
     rerun("line", folder, "\n".join(control))
-    fig, (axis,) = figure(plt)
+    fig, (whole, detail) = figure(plt, 2)
     for load in DC_LOADS:
         time, values = columns(folder / f"dc_{load:g}.txt", 2)
         falling = time >= DC_HOLD
-        axis.plot(values[falling, 0], values[falling, 1], label=f"{load * 1e3:g} mA")
-    axis.set_ylabel("VOUT (V)")
-    axis.set_xlabel("VIN (V), falling 1 V in 100 us")
-    axis.legend()
+        vin, vout = values[falling, 0], values[falling, 1]
+        whole.plot(vin, vout, label=f"{load * 1e3:g} mA")
+        inside = vin >= 1.8
+        detail.plot(vin[inside], 1e3 * (vout[inside] - 1.2), label=f"{load * 1e3:g} mA")
+    whole.set_ylabel("VOUT (V)")
+    detail.set_ylabel("VOUT - 1.2 V (mV)")
+    detail.set_xlabel("VIN (V), falling 1 V in 100 us")
+    whole.legend()
     save(fig, "dc.png", command)
 
 
