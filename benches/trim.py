@@ -25,12 +25,16 @@ PATH = (
 STEPS = 4
 TEMP_STEPS = 12
 
-# Power-up ramp, and the code step in a transient: edge at 1 us, settled by 40 us
+# Power-up: VIN ramp and the flips in 20 ns steps up to SOFT_START_V, the rest in longer ones
 RAMP = 10e-6
+SOFT_START_V = 1.0
+SOFT_START_DT = 250e-9
 POWER_UP_END = 60e-6
-STEP_AT = 1e-6
+
+# Code step in a transient: edge at 0.2 us, then the op solves from the end state
+STEP_AT = 0.2e-6
 STEP_DT = 20e-9
-STEP_END = 40e-6
+STEP_END = 4e-6
 REFINE = 4
 
 NO_HINT = "* No hint\n"
@@ -173,11 +177,20 @@ class Bench:
         self.temp = temp
         self.session.command(f"option temp = {temp}")
 
+    def node_voltages(self):
+        nodes = self.hint.with_suffix(".ic")
+        nodes.unlink(missing_ok=True)
+        self.session.command(f"wrnodev {nodes}")
+        return nodes.read_text()
+
+    def state(self, label):
+        """The present node voltages as the initial state of a transient."""
+        lines = ngspice.initial_conditions(self.node_voltages())
+        return f"* Node voltages {label}\n" + "\n".join(lines) + "\n"
+
     def solution(self, label):
         """The present node voltages as a .nodeset hint."""
-        nodes = self.hint.with_suffix(".ic")
-        self.session.command(f"wrnodev {nodes}")
-        lines = ngspice.nodesets(nodes.read_text())
+        lines = ngspice.nodesets(self.node_voltages())
         # Nodes held only by off devices (unselected tree branches, the PUB clamp) leave
         # Newton's matrix near singular, so a solve from a hint gives every node 1e13 ohm to
         # ground, which moves VOUT by a few microvolts. The power-up from zero runs without it.
@@ -237,37 +250,67 @@ class Bench:
         same_branch(result[0][2], expected, where)
         return result
 
-    def transient(self, text, where):
+    def transient(self, text, where, pause=False):
         """Run a transient. Its initial operating point may come from ngspice's transient op,
         because the configuration's init line ramps the supplies there; that is the state the
-        transient starts from anyway, so only other problems fail it."""
+        transient starts from anyway, so only other problems fail it. With pause, returns
+        whether a stop command paused it."""
         try:
-            self.session.command(text)
+            lines = self.session.command(text, pause=pause)
         except ngspice.FallbackError as error:
             if error.others:
                 raise ngspice.NgspiceError(f"{where}: {error}") from None
+            return False
         except ngspice.NgspiceError as error:
             raise ngspice.NgspiceError(f"{where}: {error}") from None
+        return ngspice.paused(lines)
 
     def power_up(self):
         """Ramp VIN from 0 in 10 us and let the soft-start finish, then solve the operating point
         from where the transient ends. ngspice's own transient operating point starts with VIN
         already up and stopped in some mismatch draws at slow_cold."""
         vin = PATH[0][0]
+
+        # The ramp and every flip run in 20 ns steps until VOUT is well up after the ramp. ngspice
+        # keeps one maximum step for a whole transient, so the rest of the soft-start runs in a
+        # second one with longer steps.
+        if self.ramp(vin):
+            self.session.command("let paused_at = time[length(time) - 1]")
+            at = self.session.values(["paused_at"])["paused_at"]
+            self.soft_start(self.state(f"at {at:g} s of the power-up"), POWER_UP_END - at)
+        self.load(self.solution("after power-up"))
+
+    def ramp(self, vin):
+        """The power-up in short steps up to the stop; True when the stop paused it. The stop
+        belongs to the loaded circuit, so the next load drops it."""
         # A few mismatch draws at fast_hot ended in NaN at VIN near 1 V with 20 ns steps; the
         # same part is powered up again from a fresh load with 5 ns steps.
         for step in (STEP_DT, STEP_DT / 4):
             self.session.command(f"alter @vin[pwl] = [ 0 0 {RAMP!r} {vin!r} ]")
+            self.session.command(f"stop when time > {RAMP!r} when v(vout) > {SOFT_START_V!r}")
             try:
-                self.transient(f"tran {step!r} {POWER_UP_END!r}", "power-up")
-                break
+                return self.transient(f"tran {step!r} {POWER_UP_END!r}", "power-up", pause=True)
             except ngspice.NgspiceError:
                 if step != STEP_DT:
                     raise
                 self.retries += 1
                 note(f"the power-up with {step:g} s steps failed in ngspice; powering up again with {step / 4:g} s steps")
                 self.load(NO_HINT)
-        self.load(self.solution("after power-up"))
+
+    def soft_start(self, state, length):
+        """The rest of the power-up from the state where the ramp paused, as .ic. Without uic,
+        the transient's operating point holds those nodes and solves the devices' internal
+        ones, which wrnodev leaves out. Where the longer steps stop, it runs again in 20 ns steps."""
+        for step in (SOFT_START_DT, STEP_DT):
+            self.load(state)
+            try:
+                self.transient(f"tran {step!r} {length!r}", "soft-start")
+                return
+            except ngspice.NgspiceError:
+                if step == STEP_DT:
+                    raise
+                self.retries += 1
+                note(f"the soft-start with {step:g} s steps failed in ngspice; running it again with {STEP_DT:g} s steps")
 
     def move_code(self, code):
         """Step the TRIM pins to another code in a transient from the present solution, as the
@@ -325,10 +368,15 @@ def newton_first(init_text):
 def worst_error(bench, code, home, home_v):
     """Worst VOUT error in percent over VIN, temperature and load at one code.
 
-    home is the hint for 27 C and home_v the trim-condition reading there."""
-    bench.temp = 27
-    bench.code = code
-    bench.load(home)
+    home is the hint for 27 C, or None to start from the deck as it is loaded, and home_v
+    the trim-condition reading there."""
+    if home is None:
+        if (bench.code, bench.temp) != (code, 27):
+            raise RuntimeError(f"the deck is loaded at t {bench.code:+d}, {bench.temp} C, not at t {code:+d}, 27 C")
+    else:
+        bench.temp = 27
+        bench.code = code
+        bench.load(home)
     points = []
     expected = home_v
     for temp in TEMPS:
@@ -387,9 +435,9 @@ def run():
     result = trim.check(readings)
     code, trimmed = result.code, result.trimmed_v
     note(f"trimmed {trimmed:.5f} V at t {code:+d}, predicted {result.predicted_v:.5f} V")
-    trimmed_home = bench.solution(f"at the trim condition, t = {code}")
 
-    after = worst_error(bench, code, trimmed_home, trimmed)
+    # The deck still holds the hint from which the check reading was solved
+    after = worst_error(bench, code, None, trimmed)
     before = after if code == 0 else worst_error(bench, 0, home, untrimmed)
 
     print(f"error_pct = {after:.4f}")

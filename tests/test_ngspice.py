@@ -9,8 +9,10 @@ from thrim.ngspice import (
     Session,
     data_rows,
     fell_back,
+    initial_conditions,
     nodesets,
     parse_values,
+    paused,
     problems,
     subcircuit_names,
 )
@@ -120,6 +122,26 @@ def test_error_lines_are_problems(line):
     assert problems(["Doing analysis at TEMP = 27.000000", line]) == [line]
 
 
+# A stop command's pause, as the shared library prints it
+
+PAUSED = [
+    "Initial Transient Solution",
+    "3 : condition met: stop  when time > 1e-05 when v(vout) > 1.0",
+    "doAnalyses: pause requested",
+    "tran simulation interrupted",
+]
+
+
+def test_pause_is_seen():
+    assert paused(PAUSED)
+    assert not paused(PRINTED)
+    assert not paused(["Simulation interrupted due to error!"])
+
+
+def test_pause_is_a_problem_to_a_plain_command():
+    assert problems(PAUSED) == ["tran simulation interrupted"]
+
+
 # Data rows
 
 def test_data_rows_known_answer():
@@ -144,6 +166,15 @@ def test_nodesets_known_answer():
     ]
 
 
+def test_initial_conditions_known_answer():
+    assert initial_conditions(NODES) == [
+        ".ic v(vin)=3.3",
+        ".ic v(vout)=1.20207",
+        ".ic v(xdut.xblocks.xcore.xbias.rdb)=0.00142972",
+        ".ic v(xdut.xblocks.enb)=3.33067e-16",
+    ]
+
+
 @pytest.mark.parametrize("text", [
     "* only comments\n",
     ".ic v(vout) = nan\n",
@@ -151,9 +182,10 @@ def test_nodesets_known_answer():
     ".ic i(vout) = 1.2\n",
     ".ic v(vout) 1.2\n",
 ])
-def test_nodesets_missing_or_garbled_fails(text):
+@pytest.mark.parametrize("convert", [nodesets, initial_conditions])
+def test_node_voltages_missing_or_garbled_fail(text, convert):
     with pytest.raises(NgspiceError):
-        nodesets(text)
+        convert(text)
 
 
 # Subcircuit names
@@ -273,6 +305,27 @@ def test_reload_and_alter_keep_the_mismatch_draw(session, tmp_path):
 
 
 # Last, because ngspice does not recover from a failed source
+def test_stop_pauses_a_transient_only_when_asked(session, tmp_path):
+    deck = write(tmp_path / "rc.sp", ["* rc", "v1 a 0 pwl(0 0 1u 1)", "r1 a b 1k", "c1 b 0 1n"])
+    stop = "stop when time > 2u when v(b) > 0.5"
+    session.load(deck)
+    session.command(stop)
+    with pytest.raises(NgspiceError, match="interrupted"):
+        session.command("tran 10n 10u")
+
+    # A stop belongs to the loaded circuit, so a reload drops it
+    session.load(deck)
+    assert not paused(session.command("tran 10n 10u", pause=True))
+
+    session.load(deck)
+    session.command(stop)
+    lines = session.command("tran 10n 10u", pause=True)
+    assert paused(lines)
+    session.command("let paused_at = time[length(time) - 1]")
+    assert 2e-6 < session.values(["paused_at"])["paused_at"] < 3e-6
+
+
+# Runs last: the missing deck ends the shared library's session
 def test_missing_deck_fails(session, tmp_path):
     with pytest.raises(NgspiceError):
         session.load(tmp_path / "absent.sp")

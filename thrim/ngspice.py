@@ -19,6 +19,9 @@ class FallbackError(NgspiceError):
         self.others = list(others)
 
 
+# Lowercase fragments of the lines with which a stop command pauses an analysis
+PAUSE = ("condition met: stop", "pause requested", "simulation interrupted")
+
 # Lowercase fragments of output lines that void a command
 FATAL = (
     "error",
@@ -48,6 +51,11 @@ def problems(lines):
         elif "failed" in text and "stepping failed" not in text:
             found.append(line.strip())
     return found
+
+
+def paused(lines):
+    """True when a stop command's condition paused the analysis."""
+    return any("condition met: stop" in line.lower() for line in lines)
 
 
 def fell_back(lines):
@@ -91,9 +99,9 @@ def data_rows(lines):
         raise NgspiceError(f"data-row count {counts[0]!r} is not an integer") from None
 
 
-def nodesets(text):
-    """Turn wrnodev's .ic lines into .nodeset lines for the next load."""
-    lines = []
+def node_voltages(text):
+    """(node, volts) pairs from wrnodev's .ic lines."""
+    pairs = []
     for line in text.splitlines():
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
@@ -107,10 +115,20 @@ def nodesets(text):
             raise NgspiceError(f"node {match.group(1)} = {match.group(2)!r} is not a number") from None
         if not math.isfinite(value):
             raise NgspiceError(f"node {match.group(1)} = {value} is not finite")
-        lines.append(f".nodeset v({match.group(1)})={value!r}")
-    if not lines:
+        pairs.append((match.group(1), value))
+    if not pairs:
         raise NgspiceError("no node voltages")
-    return lines
+    return pairs
+
+
+def nodesets(text):
+    """Turn wrnodev's .ic lines into .nodeset lines for the next load."""
+    return [f".nodeset v({node})={value!r}" for node, value in node_voltages(text)]
+
+
+def initial_conditions(text):
+    """wrnodev's .ic lines, checked, as the initial state of the next transient."""
+    return [f".ic v({node})={value!r}" for node, value in node_voltages(text)]
 
 
 def subcircuit_names(text):
@@ -199,14 +217,18 @@ class Session:
         self._exited = status
         return 0
 
-    def command(self, text):
-        """Run one command and return its output lines; raise on any failure."""
+    def command(self, text, pause=False):
+        """Run one command and return its output lines; raise on any failure.
+
+        With pause, an analysis that a stop command paused has not failed for that."""
         if self._exited is not None:
             raise NgspiceError(f"ngspice has exited (status {self._exited})")
         start = len(self.log)
         status = self._lib.ngSpice_Command(text.encode())
         lines = self.log[start:]
         bad = list(dict.fromkeys(problems(lines)))
+        if pause and paused(lines):
+            bad = [line for line in bad if not any(fragment in line.lower() for fragment in PAUSE)]
         if fell_back(lines):
             others = [line for line in bad if "transient op" not in line.lower()]
             raise FallbackError(f"{text}: " + "; ".join(bad), others)
