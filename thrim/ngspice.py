@@ -19,8 +19,9 @@ class FallbackError(NgspiceError):
         self.others = list(others)
 
 
-# Lowercase fragments of the lines with which a stop command pauses an analysis
-PAUSE = ("condition met: stop", "pause requested", "simulation interrupted")
+# Lines with which a stop command pauses an analysis, such as "tran simulation interrupted"
+_PAUSE = re.compile(r"^\s*(\d+\s*:\s*condition met: stop\b.*|doAnalyses: pause requested|\w+ simulation interrupted)\s*$",
+                    re.IGNORECASE)
 
 # Lowercase fragments of output lines that void a command
 FATAL = (
@@ -228,7 +229,7 @@ class Session:
         lines = self.log[start:]
         bad = list(dict.fromkeys(problems(lines)))
         if pause and paused(lines):
-            bad = [line for line in bad if not any(fragment in line.lower() for fragment in PAUSE)]
+            bad = [line for line in bad if not _PAUSE.match(line)]
         if fell_back(lines):
             others = [line for line in bad if "transient op" not in line.lower()]
             raise FallbackError(f"{text}: " + "; ".join(bad), others)
