@@ -67,4 +67,11 @@ The runs below compare the bench before and after these changes, one process eac
 
 The saving is short of the fourfold we wanted, because the fixed cost above is untouched: in the run at tt, VREF 0.582 V, sample 1 after the changes, 10 loads took 29 s, the ten DC sweeps 47 s and the three ops 11 s, against 57 s for the three transients. Fewer hinted nodes or fewer hinted analyses would be the next step, and the logic's nodes show that any node left out must be checked at slow_cold first.
 
-The model bench shares the power-up and the code step. Through `signoff sim signoff/thrim.toml model --corner tt -j 1` it took 212 CPU seconds and printed the same figures as a run of the previous bench by hand on the same cells (294 s, vout_diff_mv 0.0265, code 0, offset 0.0616 mV). At slow_cold it needs about 7 minutes, so the model bench's time-out in the sign-off configuration is now 12 minutes and the trim bench's 8, where the wired runs of 4 to 5 minutes at slow_cold would otherwise time out.
+The model bench shares the power-up and the code step. Through `signoff sim signoff/thrim.toml model --corner C -j 1` it printed the same figures as a run of the previous bench by hand on the same cells and headers.
+
+| Corner | CPU before | CPU after | vout_diff_mv | Code | offset_mv | model_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 294 s | 212 s | 0.0265 | 0 | 0.0616 | 0.0548 |
+| slow_cold | 818 s | 431 s | 0.0292 | 0 | 0.0475 | 0.0435 |
+
+At slow_cold the model bench still needs about 7 minutes, and the wired trim runs there take 4 to 5, so the time-outs in the sign-off configuration are now 12 minutes for the model bench and 8 for the trim bench (they were 5 and 3).
