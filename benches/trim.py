@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: the production trim on the transistors, then VOUT across VIN, temperature and load."""
 
+import argparse
 import math
 import os
 import sys
@@ -389,7 +390,7 @@ def worst_error(bench, code, home, home_v):
     return error
 
 
-def run():
+def run(untrimmed_walk=False):
     started = time.monotonic()
     run_dir = Path(environment("SIGNOFF_DIR"))
     hint = run_dir / "hint.spice"
@@ -438,17 +439,23 @@ def run():
 
     # The deck still holds the hint from which the check reading was solved
     after = worst_error(bench, code, None, trimmed)
-    before = after if code == 0 else worst_error(bench, 0, home, untrimmed)
-
     print(f"error_pct = {after:.4f}")
-    print(f"error_before_pct = {before:.4f}")
     print(f"code = {code}")
+
+    # The untrimmed part's walk doubles the run; sign-off leaves it out, since no row reads it
+    if untrimmed_walk:
+        before = after if code == 0 else worst_error(bench, 0, home, untrimmed)
+        print(f"error_before_pct = {before:.4f}")
     note(f"{bench.retries} retries, {time.monotonic() - started:.1f} s")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--untrimmed", action="store_true",
+                        help="walk the untrimmed part as well and print error_before_pct")
+    options = parser.parse_args(argv)
     try:
-        run()
+        run(options.untrimmed)
     except trim.TrimError as error:
         note(f"trim refused: {error}")
         return 1

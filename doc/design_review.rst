@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed by reading, against the specification and its locked limits, before any
 circuit was drawn. A second reading added two cases, and a review of the first cut added F1 to
-F10, and the slow-ramp runs added F11. Each finding below gives the failing case, its severity, the fix, and the test or run that
+F10, the slow-ramp runs added F11, and wiring the trim logic into the regulator added F12 and F13. Each finding below gives the failing case, its severity, the fix, and the test or run that
 covers it now. Figures come from the ``signoff run signoff/thrim.toml`` inside .ci/run on a clean clone of revision 550d23e, with the extracted core and the
 other cells on the schematic, at the four corners, unless a row says otherwise.
 
@@ -67,7 +67,7 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - Flip-flops in the trim path cost CI about two hours of transients.
      - Serious
      - While RST_N is low the select follows TRIM, so trim runs stay operating points.
-     - rtl/thrim_ctl.sv does this, and its Icarus testbench (logic_bench) checks the select against TRIM through reset and after release. thrim_ctl is not yet wired into the macro, so the trim bench still drives the combinational thrim_code (pending).
+     - thrim_ctl is in the regulator, and every bench but the run bench holds RST_N and CLK low through 1 kohm, so the trim and model benches solve operating points with the logic's transistors in the matrix (rows vout_trimmed and model_agreement); its Icarus testbench (logic_bench) checks the select against TRIM through reset and after release.
    * - R11
      - Input-pair headroom checked at fb = 0.6 V and static current only.
      - Minor
@@ -82,7 +82,7 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - Releasing RST_N returns the applied code to the middle and moves VOUT by 3%.
      - Serious
      - thrim_ctl keeps the select on TRIM until its synchroniser and applied code both hold TRIM.
-     - Row logic_bench: the testbench releases RST_N at nonzero codes, -16 and +15 among them, with 0 failures, and the planted fault ctl_no_tracking (handover without waiting) is caught. On transistors only the routed cells were checked alone, in ngspice at tt (release at +7, then a step to +8); a release inside the regulator waits for thrim_ctl to be wired (pending).
+     - Row logic_bench: the testbench releases RST_N at nonzero codes, -16 and +15 among them, with 0 failures, and the planted fault ctl_no_tracking (handover without waiting) is caught. On the transistors of the whole regulator the run bench releases RST_N at t = -1, and the own row release_select holds every select line within 0.3 V of its level through the release and the handover (see F13).
    * - S2
      - Rows that the specification binds on the extracted layout pass on the schematic.
      - Serious
@@ -143,3 +143,13 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - Minor
      - Explained in the note on the release ringing: the amplifier still runs at its 10 mA bias when the edge ends, and the filtered sense line decays over about 1 us.
      - Row overshoot (53.6 mV at fast_hot_1v8, extracted core, clean-clone run of 550d23e), and the load-step curve of the datasheet.
+   * - F12
+     - With thrim_ctl's 1442 transistors in the regulator, every Newton iteration cost 5.2 times as much (9.3 against 1.78 ms of ngspice's load time), so the unchanged benches would have taken the sign-off from about 160 to over 800 CPU-minutes. Power-ups with 100 and 20 ns steps also ended in NaN once the logic was in.
+     - Serious
+     - One 60 us power-up with 10 ns steps for every deck, KLU where ngspice allows it and shorter transients (note on the operating point); the trim bench continues the soft-start in 250 ns steps from the state after the ramp, takes 4 us code steps and leaves the untrimmed walk out of sign-off (note on the trim bench); the stress bench runs a shorter EN timeline.
+     - The run time of .ci/run in the README; the rows of every bench at the four corners.
+   * - F13
+     - At the handover from TRIM to the stepper, the synthesised logic, which had merged the tracking multiplexer into the Gray gates, glitched G2 and G1 to 0.9 and 1.0 V (thrim_ctl alone, ff, 105 C), and the run bench read 1.23 V on the select word at fast_hot. A glitch that reaches the tree passes a distant tap to the amplifier.
+     - Serious
+     - Each select line leaves thrim_ctl through a kit multiplexer (sg13g2_mux2_1) instantiated in the RTL, which holds its output while both inputs are equal.
+     - Own row release_select on the run bench at the four corners: 0.15 mV at fast_hot in a single run after the fix.

@@ -20,7 +20,7 @@ A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives t
        │  thrim_trim: clamped RAIL, undervoltage lockout, EN limiter, level shifters
        │     ▲ G[4:0] on VOUT
  TRIM ─┴─► thrim_ctl: sg13g2 synchroniser and stepper, two's complement to Gray
- CLK, RST_N ─┘
+ CLK, RST_N ─►┘
 ```
 
 | Cell | File | Contents |

@@ -75,3 +75,5 @@ The model bench shares the power-up and the code step. Through `signoff sim sign
 | slow_cold | 818 s | 431 s | 0.0292 | 0 | 0.0475 | 0.0435 |
 
 At slow_cold the model bench still needs about 7 minutes, and the wired trim runs there take 4 to 5, so the time-outs in the sign-off configuration are now 12 minutes for the model bench and 8 for the trim bench (they were 5 and 3).
+
+Sign-off now also leaves out the walk of the untrimmed part, which only printed error_before_pct, a figure that no row reads. It took as long as the walk at the chosen code. `python3 benches/trim.py --untrimmed` runs it and prints the figure, with the same variables as under `signoff`. These runs used the netlist of thrim_ctl before its output multiplexers (F13 of the design review); the netlist now in the regulator has 155 cells instead of 138.
