@@ -59,3 +59,22 @@ The bench now works as follows.
 error_pct is the largest distance of VOUT from its limit, in percent of 1.2 V, from the first clock edge to the end. During a settling window VOUT may lie anywhere between the two targets, but an overshoot beyond either counts in full. The clock runs at 10 MHz instead of 50 MHz, so the 4.7 us of logic cost 47 cycles.
 
 Two things in ngspice shaped this. With the XSPICE checker in the circuit, the configuration's transient operating point, which ramps the supplies, ends with every node at 0 V: the run started from a dead regulator and read error_pct = 100. Without the checker the same deck starts at VOUT = 1.2001 V at tt. Newton from the rig's hints and gmin and source stepping all fail for this deck, and a transient operating point with VIN already up stopped with a time step too small at slow_cold. The bench therefore ramps VIN from 0 in 10 us itself and lets the regulator start as the part would. Its transient then ran into a second problem: with trtol set back to 7 for the XSPICE devices, runs stopped with "timestep too small, cause unrecorded" at a clock edge (63.05 us at tt, 40.15 and 40.76 us at slow_cold), at different edges for small shifts of the clock. With XSPICE's own trtol of 1 the slow_cold run completed. The price is CPU time. At 20 MHz the run took about 9 minutes at slow_cold on the schematic, and with the extracted core it took 10 minutes at tt and did not finish in 20 minutes at slow_cold. At 10 MHz, with the clock starting at 36 us, single runs of the same deck took 4.7 minutes at tt (0.88%) and 6 minutes at slow_cold without the 5 ns step limit (0.60%), so the bench is still allowed 20 minutes.
+
+## With the trim logic in the regulator
+
+Since thrim_ctl is in the macro, the run bench drives its CLK from the same 10 MHz clock as the logic load (through 100 ohm, with 1 ns edges) and its RST_N from the same reset (through 1 kohm), and the trim steps come from the logic. The TRIM word comes from a register of the microcontroller, which runs on VOUT, so each high bit is VOUT through 1 kohm. The part powers up at t = -1 and the logic leaves reset there, so the bench also runs the release of RST_N at a nonzero code on the transistors.
+
+| Phase | Time | Limit on VOUT |
+|---|---|---|
+| Power-up at t = -1, both blocks of logic in reset, clock stopped | 0 to 36.2 us | not judged |
+| Clock running; RST_N rises at 36.395 us and thrim_ctl hands over to its stepper at the seventh edge, 36.9 us | 36.2 to 37.22 us | 1.1953 V |
+| TRIM to +1 at 37.22 us; the logic walks -1, 0, +1, one step per period after two periods of synchroniser | 37.22 to 38.42 us | between 1.1953 V and 1.2047 V |
+| t = +1 | 38.42 to 38.82 us | 1.2047 V |
+| TRIM to 0 at 38.82 us, one step | 38.82 to 40.02 us | between 1.2047 V and 1.200 V |
+| t = 0 | 40.02 to 40.42 us | 1.200 V |
+
+Each move gets 1.2 us: up to 0.4 us through the synchroniser and the steps, and the 0.8 us of settling that the loop needed at slow_cold. The own row release_select takes the largest excursion of any select line from its level at t = -1 (G4 at VOUT, the others at 0) from the first clock edge to the first TRIM change.
+
+The first runs at tt and fast_hot stopped with a time step too small at clock edges (37.8 us with the TRIM bits driven as min(VOUT, vlogic), whose corner sits at VOUT = 1.2 V at tt; 40.1 us with 150 ps clock edges and 5 ns steps). With TRIM driven as VOUT times its level, 1 ns clock edges and 20 ns steps the run completed: at tt, with the logic's first netlist, error_pct = 1.18% and logic_errors = 0; at fast_hot error_pct = 1.31%, and release_select read 1.23 V. That excursion was a real glitch at the handover (F13 of the design review), mended by a multiplexer cell on each select line; with it, fast_hot gave error_pct = 1.31%, release_select = 0.15 mV and logic_errors = 0 in a single run of `signoff sim signoff/thrim.toml run --corner fast_hot` (extracted core). The largest error at tt sat 0.5 us after the step from +1 to 0, where VOUT dipped 20 mV below its level at +1: the select line G0, which drives the 16 switch pairs at the leaves of the tree, kicks fb as it falls. Half of all steps move G0.
+
+A run takes about 20 to 25 minutes of CPU with the trim logic, so the bench is allowed 40 minutes.
