@@ -75,6 +75,6 @@ Since thrim_ctl is in the macro, the run bench drives its CLK from the same 10 M
 
 Each move gets 1.2 us: up to 0.4 us through the synchroniser and the steps, and the 0.8 us of settling that the loop needed at slow_cold. The own row release_select takes the largest excursion of any select line from its level at t = -1 (G4 at VOUT, the others at 0) from the first clock edge to the first TRIM change.
 
-The first runs at tt and fast_hot stopped with a time step too small at clock edges (37.8 us with the TRIM bits driven as min(VOUT, vlogic), whose corner sits at VOUT = 1.2 V at tt; 40.1 us with 150 ps clock edges and 5 ns steps). With TRIM driven as VOUT times its level, 1 ns clock edges and 20 ns steps the run completed: at tt, with the logic's first netlist, error_pct = 1.18% and logic_errors = 0; at fast_hot error_pct = 1.31%, and release_select read 1.23 V. That excursion was a real glitch at the handover (F13 of the design review), mended by a multiplexer cell on each select line; with it, fast_hot gave error_pct = 1.31%, release_select = 0.15 mV and logic_errors = 0 in a single run of `signoff sim signoff/thrim.toml run --corner fast_hot` (extracted core). The largest error at tt sat 0.5 us after the step from +1 to 0, where VOUT dipped 20 mV below its level at +1: the select line G0, which drives the 16 switch pairs at the leaves of the tree, kicks fb as it falls. Half of all steps move G0.
+The first runs at tt and fast_hot stopped with a time step too small at clock edges (37.8 us with the TRIM bits driven as min(VOUT, vlogic), whose corner sits at VOUT = 1.2 V at tt; 40.1 us with 150 ps clock edges and 5 ns steps). With TRIM driven as VOUT times its level, 1 ns clock edges and 20 ns steps the run completed: at tt, with the logic's first netlist, error_pct = 1.18% and logic_errors = 0; at fast_hot error_pct = 1.31%, and release_select read 1.23 V. That excursion was a real glitch at the handover (F13 of the design review), mended by a multiplexer cell on each select line; with it, fast_hot gave error_pct = 1.31%, release_select = 0.15 mV and logic_errors = 0 in a single run of `signoff sim signoff/thrim.toml run --corner fast_hot` (extracted core). The largest error at tt sat 0.52 us after TRIM moved from +1 to 0, about 0.2 us after G0 fell, where VOUT was 14 mV below 1.200 V. We take it to be the kick of the select line G0, which drives the switches at the leaves of the tree, into fb, as the step back to t = 0 kicked fb through S4 in the first cut; the select lines were not saved in these runs. Half of all steps move G0.
 
 A run takes about 20 to 25 minutes of CPU with the trim logic, so the bench is allowed 40 minutes.
