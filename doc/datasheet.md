@@ -86,11 +86,11 @@ Each plot is made by tools/plots.py from the tt deck of the bench named under it
 | PSRR against frequency at 0.1 and 10 mA | Loop gain and phase at 0.1, 1 and 10 mA |
 | ![Load step](plots/load_step.png) | ![Start-up](plots/startup.png) |
 | Load step from 0.1 to 10 mA and its release, 1 us edges | Start-up on a 10 us VIN ramp |
-| ![Noise](plots/noise.png) | |
-| Output noise density, estimate from .noise | |
+| ![Noise](plots/noise.png) | ![VOUT against VIN](plots/dc.png) |
+| Output noise density, estimate from .noise | VOUT against VIN at 0.1, 1 and 10 mA, untrimmed part at t = 0 |
 
-The curve of VOUT against VIN and load is missing: its DC sweep from the line bench's deck had not written a point after 27 minutes, and was stopped.
+The first five curves were made before the trim logic was wired into the regulator and were not made again. The curve of VOUT against VIN comes from the line bench's deck with VIN held at 3.6 V for 10 us and then falling to 1.2 V in 240 us, slow enough to be quasi-static, at three loads; it ran with the trim logic's first netlist, before its output multiplexers. A DC sweep of VIN from the same deck had written no point after 27 minutes. The lower panel shows VOUT within 0.6 mV of 1.200 V from 3.6 down to 1.8 V, and the upper one the lockout turning the regulator off near 1.37 V, after which VOUT falls as its load discharges the output capacitor.
 
 ## Open items
 
-signoff/pending lists what is not met or not built, with its reason: the stretch rows psrr_1m and noise, the wiring of thrim_ctl into the macro, the power-down mode, and the crossing runs that ngspice could not complete.
+signoff/pending lists what is not met or not built, with its reason: the stretch rows psrr_1m and noise, the power-down mode, and the crossing runs that ngspice could not complete.
