@@ -73,4 +73,4 @@ These are the worst over 0.1, 1 and 10 mA at 3.3 V and 27 C, from the same runs.
 
 ## Planted fault
 
-tests/faults/ladder_gray_order.patch makes the ladder generator wire each leaf of the tap tree by the Gray code of its select word instead of its inverse. Codes 0 to +3 are unaffected, but t = -1 selects the tap of t = -8. On a patched copy (`make ladder layout`, then `signoff sim signoff/thrim.toml run --corner tt -j 1`), regulate_typical read 3.21% against 1.5%, and the model bench on the same copy reported the ladder fraction at t = -1 2.8% above its design value at every temperature.
+tests/faults/ladder_gray_order.patch makes the ladder generator wire each leaf of the tap tree by the Gray code of its select word instead of its inverse. Codes 0 to +3 are unaffected, but t = -1 selects the tap of t = -8. On a patched copy (`make ladder layout`, then `signoff sim signoff/thrim.toml run --corner tt -j 1`), regulate_typical read 3.21% against 1.5%, and the model bench on the same copy reported the ladder fraction at t = -1 2.8% above its design value at every temperature. With the trim logic in the regulator a run bench costs about 20 minutes, so sign-off now catches the fault with the own row ladder_step instead: benches/ladder.sp solves the ladder alone at each of the 32 codes, with its select lines at the clamped rail, and takes the largest deviation of a VOUT step from 0.39% of 1.2 V, in percent of the step. It reads 0.03% at tt and 0.36% at slow_cold (`signoff sim signoff/thrim.toml ladder` at the four corners, limit 10%), and 1100% on a patched copy at tt (ngspice by hand, models at tt).
