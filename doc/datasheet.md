@@ -42,34 +42,36 @@ The table is written by tools/datasheet.py from the values of the sign-off run t
 <!-- rows: written by tools/datasheet.py -->
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| vout_trimmed: VOUT error from 1.200 V after trim, worst over VIN 1.8 to 3.6 V, -40 to 105 C and 0.1 to 10 mA (transistors) | at most 1.5 % |  |  | not measured |
-| psrr_dc: PSRR at DC, at 0.1 and 10 mA (extracted) | at least 50 dB | 54.46 dB | fast_hot iload=0.0001 | met |
-| psrr_100k: PSRR at 100 kHz, at 0.1 and 10 mA (extracted) | at least 20 dB | 28.35 dB | fast_hot iload=0.0001 | met |
-| psrr_1m: PSRR at 1 MHz, at 0.1 and 10 mA (stretch) | at least 30 dB | 10.97 dB | slow_cold iload=0.0001 | missed (stretch) |
-| undershoot: VOUT undershoot for a 0.1 to 10 mA load step with 1 us edges (extracted) | at most 150 mV | 122.7 mV | fast_hot_1v8 | met |
-| overshoot: VOUT overshoot for a 10 to 0.1 mA load step with 1 us edges (extracted) | at most 150 mV | 53.61 mV | fast_hot_1v8 | met |
-| line_1v8: VOUT at VIN 1.8 V and 10 mA against VOUT at 3.3 V (transistors) | at most 0.5 % | 0.003769 % | slow_cold | met |
-| phase_margin: Loop phase margin at 0.1 and 10 mA (transistors) | at least 45 deg | 51.98 deg | slow_cold iload=0.01 | met |
-| phase_margin_mid: Loop phase margin at 1 mA, between the two specified loads (transistors) | at least 45 deg | 46.82 deg | slow_cold iload=0.001 | met |
+| vout_trimmed: VOUT error from 1.200 V after trim, worst over VIN 1.8 to 3.6 V, -40 to 105 C and 0.1 to 10 mA (transistors) | at most 1.5 % | 0.3402 % | slow_cold vref=0.6 sample 7 | met |
+| psrr_dc: PSRR at DC, at 0.1 and 10 mA (extracted) | at least 50 dB | 54.5 dB | fast_hot iload=0.0001 | met |
+| psrr_100k: PSRR at 100 kHz, at 0.1 and 10 mA (extracted) | at least 20 dB | 28.37 dB | fast_hot iload=0.0001 | met |
+| psrr_1m: PSRR at 1 MHz, at 0.1 and 10 mA (stretch) | at least 30 dB | 10.98 dB | slow_cold iload=0.0001 | missed (stretch) |
+| undershoot: VOUT undershoot for a 0.1 to 10 mA load step with 1 us edges (extracted) | at most 150 mV | 122.6 mV | fast_hot_1v8 | met |
+| overshoot: VOUT overshoot for a 10 to 0.1 mA load step with 1 us edges (extracted) | at most 150 mV | 53.66 mV | fast_hot_1v8 | met |
+| line_1v8: VOUT at VIN 1.8 V and 10 mA against VOUT at 3.3 V (transistors) | at most 0.5 % |  |  | not measured |
+| phase_margin: Loop phase margin at 0.1 and 10 mA (transistors) | at least 45 deg | 51.99 deg | slow_cold iload=0.01 | met |
+| phase_margin_mid: Loop phase margin at 1 mA, between the two specified loads (transistors) | at least 45 deg |  |  | not measured |
 | startup_settle: Time from the start of a 10 us VIN ramp until VOUT stays within 1% (transistors) | at most 50 us | 31.41 us | slow_cold | met |
 | startup_peak: Highest VOUT during and after the 10 us VIN ramp (transistors) | at most 1.32 V | 1.201 V | fast_hot | met |
 | bias_startup: Time from the start of a 10 us VIN ramp until the beta-multiplier current stays within 2% (transistors) | at most 20 us | 10.71 us | slow_cold | met |
-| iq: Quiescent current with divider and adaptive bias, at 3.3 V and 0.1 mA (transistors) | at most 50 uA | 20.46 uA | tt | met |
-| noise: Output noise from 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 100 uV | 110.8 uV | fast_hot_1v8 | missed (stretch) |
-| regulate_typical: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code, typical (transistors) | at most 1.5 % | 0.8377 % | tt | met |
-| regulate: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code (transistors) | at most 1.5 % | 0.9792 % | fast_hot | met |
-| logic_supplied: Cycles in which the logic block powered from VOUT computed a wrong value (transistors) | at most 0 | 0 | tt | met |
+| iq: Quiescent current with divider and adaptive bias, at 3.3 V and 0.1 mA (transistors) | at most 50 uA | 20.48 uA | tt | met |
+| noise: Output noise from 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 100 uV |  |  | not measured |
+| regulate_typical: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code, typical (transistors) | at most 1.5 % | 1.181 % | tt | met |
+| regulate: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code (transistors) | at most 1.5 % |  |  | not measured |
+| logic_supplied: Cycles in which the logic block powered from VOUT computed a wrong value (transistors) | at most 0 |  |  | not measured |
 | model_agreement: Trimmed VOUT of the Python model against the transistors at the same corner (model) | at most 3 mV | 0.0292 mV | slow_cold | met |
 | logic_bench: Failures of the self-checking bench of the trim logic against its model | at most 0 | 0 | tt | met |
 | logic_reset: Outputs of the trim logic that are unknown after reset | at most 0 | 0 | tt | met |
-| flow_setup: Worst setup slack of the routed trim logic at the slow and fast corners | at least 0 ns | 11.17 ns | tt | met |
-| flow_hold: Worst hold slack of the routed trim logic at the slow and fast corners | at least 0 ns | 0.087 ns | tt | met |
+| flow_setup: Worst setup slack of the routed trim logic at the slow and fast corners | at least 0 ns | 11.13 ns | tt | met |
+| flow_hold: Worst hold slack of the routed trim logic at the slow and fast corners | at least 0 ns | 0.092 ns | tt | met |
 | flow_violations: Detailed-routing violations of the trim logic | at most 0 | 0 | tt | met |
-| ready_release: VIN at which the ready detector releases the loop on a slow ramp (transistors) | at most 1.75 V | 1.506 V | slow_cold | met |
-| ready_hold: VIN at which the ready detector holds the loop again on a falling ramp, less the VIN at which VOUT has fallen 1% below 1.200 V (transistors) | at least 0 V | 0.002745 V | fast_hot | met |
-| ready_hysteresis: Release VIN less hold VIN of the ready detector on a slow ramp up and down (transistors) | at least 0.02 V | 0.05658 V | slow_cold | met |
+| ready_release: VIN at which the ready detector releases the loop on a slow ramp (transistors) | at most 1.75 V |  |  | not measured |
+| ready_hold: VIN at which the ready detector holds the loop again on a falling ramp, less the VIN at which VOUT has fallen 1% below 1.200 V (transistors) | at least 0 V |  |  | not measured |
+| ready_hysteresis: Release VIN less hold VIN of the ready detector on a slow ramp up and down (transistors) | at least 0.02 V |  |  | not measured |
+| release_select: Largest excursion of the select word from the trimmed code t = -1 while the trim logic leaves reset and hands over to its stepper, up to the first trim change; 0.3 V keeps every line clear of the level shifters' threshold near VOUT/2 (transistors) | at most 0.3 V |  |  | not measured |
+| ladder_step: Largest deviation of a VOUT step between neighbouring codes from 0.39% of 1.2 V, in percent of the step, from the ladder's tap fraction at each of the 32 codes with the select lines at the clamped rail (transistors) | at most 10 % |  |  | not measured |
 
-Values from the signoff run inside .ci/run on a clean clone of revision 550d23e (extracted core, other cells on the schematic; model and logic rows as their benches print them). That run ended SIGNOFF FAIL only because 3 of the 90 trim runs at fast_hot stopped in their power-up, so vout_trimmed at fast_hot stands on the other 27; the trim bench's second power-up that mends this came after it.
+Values from the signoff run inside .ci/run on a clean clone of revision d57be25 (extracted core, other cells on the schematic with the trim logic wired in; model and logic rows as their benches print them). Rows that gave no value at one corner in that run, because ngspice stopped there, show as not measured, and signoff/pending gives their figures at the other corners. ladder_step came after that run: `signoff sim signoff/thrim.toml ladder` at the four corners gave 0.36% at worst, at slow_cold.
 <!-- end of rows -->
 
 ## Area
