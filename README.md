@@ -85,7 +85,7 @@ python3 tools/plots.py                        # outside CI: the datasheet's curv
 python3 tools/datasheet.py --source '...'     # the datasheet's rows from the last signoff run
 ```
 
-`make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. On 8 cores a whole .ci/run on a clean clone with an empty HOME took 32.5 minutes for revision 550d23e, while other simulations shared the machine.
+`make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. On 8 cores a whole .ci/run on a clean clone with an empty HOME took 95 minutes for revision d57be25, the first with the trim logic wired in: 67 minutes of it were the regulator's benches, whose every Newton iteration now costs about five times as much (design review F12), and 17 minutes the planted faults. That run ended SIGNOFF FAIL: the rows and the Cc fault whose runs ngspice stopped, now in signoff/pending, and the Gray-order fault of the ladder, whose run bench stopped as well and which is now caught by the ladder bench's own row ladder_step instead.
 
 ## Own rule check
 
