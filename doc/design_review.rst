@@ -5,7 +5,7 @@ The plan was reviewed by reading, against the specification and its locked limit
 circuit was drawn. A second reading added two cases, and a review of the first cut added F1 to
 F10, the slow-ramp runs added F11, and wiring the trim logic into the regulator added F12 and F13. Each finding below gives the failing case, its severity, the fix, and the test or run that
 covers it now. Figures come from the ``signoff run signoff/thrim.toml`` inside .ci/run on a clean clone of revision 550d23e, with the extracted core and the
-other cells on the schematic, at the four corners, unless a row says otherwise.
+other cells on the schematic, at the four corners, unless a row names another run (d57be25 is the first with the trim logic wired in).
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +62,7 @@ other cells on the schematic, at the four corners, unless a row says otherwise.
      - A binary tree passes distant taps while its select lines skew.
      - Serious
      - Gray select word, tree wired in Gray order, all zeros at the middle tap.
-     - The run bench steps t across 0 and -1 with the logic running and holds VOUT to the applied code's target after 0.8 us of settling: 1.33% at tt, 0.61% at slow_cold, 0.68% at fast_hot_1v8 and 1.60% at fast_hot, where the overshoot after the step back to t = 0 misses 1.5% (pending); tests of the Gray helpers in tests/test_trim.py.
+     - The run bench powers the part up at t = -1, releases RST_N there and has thrim_ctl walk the code to +1 and back to 0 with the logic load running, and holds VOUT to the applied code's target after 1.2 us of latency and settling: 1.18% at tt, 0.66% at slow_cold and 1.31% at fast_hot in the clean-clone run of d57be25, where the run at fast_hot_1v8 stopped in ngspice (pending); tests of the Gray helpers in tests/test_trim.py; row ladder_step for the tree's order.
    * - R10
      - Flip-flops in the trim path cost CI about two hours of transients.
      - Serious
