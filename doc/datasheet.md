@@ -95,4 +95,4 @@ The first five curves were made before the trim logic was wired into the regulat
 
 ## Open items
 
-signoff/pending lists what is not met or not built, with its reason: the stretch rows psrr_1m and noise, the power-down mode, and the crossing runs that ngspice could not complete.
+signoff/pending lists what is not met or not built, with its reason. It holds the rows whose runs ngspice stopped at one corner once the trim logic was wired in (line_1v8, phase_margin_mid and the ready rows at slow_cold, and the run bench's rows at fast_hot_1v8), with their figures at the other corners. It also holds the stretch rows psrr_1m and noise, the power-down mode, the crossing runs that ngspice could not complete, and the time that CI takes.
