@@ -5,7 +5,10 @@ The plan was reviewed by reading, against the specification and its locked limit
 circuit was drawn. A second reading added two cases, and a review of the first cut added F1 to
 F10, the slow-ramp runs added F11, and wiring the trim logic into the regulator added F12 and F13. Each finding below gives the failing case, its severity, the fix, and the test or run that
 covers it now. Figures come from the ``signoff run signoff/thrim.toml`` inside .ci/run on a clean clone of revision 550d23e, with the extracted core and the
-other cells on the schematic, at the four corners, unless a row names another run (d57be25 is the first with the trim logic wired in).
+other cells on the schematic, at the four corners, unless a row names another run (d57be25 is the first with the trim logic wired in). In that run
+ngspice stopped in the slow_cold runs of line_1v8, phase_margin_mid and the ready rows, and in the run
+bench at fast_hot_1v8, so those rows had no value there (signoff/pending, and the note on the
+simulator stops in the trim logic); a row that cites them names the last run that measured them.
 
 .. list-table::
    :header-rows: 1

@@ -46,9 +46,14 @@ def simulate(bench, at=None):
     return command, folders
 
 
-def rerun(bench, folder, control):
-    """The bench's own deck with its .control block replaced, run again in its folder."""
+def rerun(bench, folder, control, replace=()):
+    """The bench's own deck with its .control block replaced, and each (old, new) line of replace
+    swapped, run again in its folder."""
     deck = (folder / "run.sp").read_text()
+    for old, new in replace:
+        if deck.count(old) != 1:
+            raise PlotError(f"{folder}/run.sp has no single line '{old}'")
+        deck = deck.replace(old, new)
     start, end = deck.find(".control"), deck.find(".endc")
     if start < 0 or end < 0:
         raise PlotError(f"{folder}/run.sp has no .control block")
@@ -148,17 +153,12 @@ def dc(plt):
     DC sweeps from the line bench's operating point fell back to a transient operating point
     at points near dropout and had written no point after 27 minutes."""
     command, (folder,) = simulate("line")
-    deck = (folder / "run.sp").read_text()
-    supply = "vin vin 0 dc 3.3"
-    if deck.count(supply) != 1:
-        raise PlotError(f"{folder}/run.sp has no line '{supply}'")
     ramp = f"vin vin 0 pwl(0 3.6 {DC_HOLD} 3.6 {DC_HOLD + DC_RAMP} {DC_LOW})"
-    (folder / "run.sp").write_text(deck.replace(supply, ramp))
     control = ["save v(vin) v(vout)", "optran 0 0 0 10n 60u 20u"]
     for load in DC_LOADS:
         control += [f"alter rload = {1.2 / load!r}", f"tran 20n {DC_HOLD + DC_RAMP!r}",
                     f"wrdata dc_{load:g}.txt v(vin) v(vout)"]
-    rerun("line", folder, "\n".join(control))
+    rerun("line", folder, "\n".join(control), [("vin vin 0 pwl(0 3.3 1u 3.3 2u 1.8)", ramp)])
     fig, (whole, detail) = figure(plt, 2)
     for load in DC_LOADS:
         time, values = columns(folder / f"dc_{load:g}.txt", 2)
