@@ -53,7 +53,7 @@ rules: layout
 	$(PYTHON) tools/rules.py build/layout/thrim_core.gds --cell thrim_core
 
 # The main job: the regulator powers the clocked logic at typical
-run:
+run: layout
 	$(SIGNOFF) sim signoff/thrim.toml run --corner tt
 
 # Trim logic: the RTL testbench and reset test, the OpenROAD flow into build/flow with its

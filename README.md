@@ -34,6 +34,13 @@ A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives t
 
 Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` writes from ngspice sweeps.
 
+## Results
+
+The table below holds every row of the specification and the project's own rows with its worst figure, where it was found (bench, corner and load), what it was simulated on and whether it is met. tools/datasheet.py writes it, here and in the datasheet, from the values of the sign-off run named under it. Rows that miss and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints.
+
+<!-- rows: written by tools/datasheet.py -->
+<!-- end of rows -->
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -46,10 +53,6 @@ Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` write
 | TRIM[4:0] | input | 0 or 1.2 V | Trim step t in two's complement, VOUT = 2 VREF (1 + 0.0039 t) |
 | CLK | input | 0 or 1.2 V | Trim clock, 1 MHz nominal, timed at 50 MHz |
 | RST_N | input | 0 or 1.2 V | Reset of the trim logic, active low; while low the select follows TRIM |
-
-## Results
-
-Every row of the specification, with its worst figure, the corner where it was found and whether it is met, stands in the datasheet's table (doc/datasheet.md, section Specification rows). tools/datasheet.py writes that table from the values of the sign-off run inside .ci/run on a clean clone of revision d57be25, the first with the trim logic wired into the regulator, with the drawn core's extracted netlist and the other cells on the schematic with estimated wire loads. That run met every row that it measured except the stretch rows psrr_1m (11.0 dB) and noise (110.8 uVrms), among them vout_trimmed (0.34% at worst over 90 trimmed parts), regulate_typical (1.18%) and model_agreement (0.029 mV). In five runs ngspice stopped with a time step too small: at slow_cold the line, loop (1 mA), noise and ready runs at an inner node of one XOR cell of the trim logic, and the run bench at fast_hot_1v8 with its cause unrecorded. So line_1v8, phase_margin_mid, the ready rows and the run bench's rows gave no value at those corners. Those rows stand in signoff/pending with their figures at the other corners, and the run ended SIGNOFF FAIL. Rows that miss, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
 ## Model
 
