@@ -3,15 +3,20 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all generated gmid ladder layout layout-plot headroom yield test stress rules crossings extract run logic flow ctl-netlist logic-netlist signoff signoff-core pending check clean
+.PHONY: all generated gmid ladder reset-view layout layout-plot headroom yield test stress rules crossings extract run logic flow ctl-netlist logic-netlist signoff signoff-core pending check clean
 
 all: generated
 
-# Generated sources: the ladder netlist, and the gm/ID tables that sized the devices
-generated: ladder
+# Generated sources: the ladder netlist, the trim logic's reset view, and the gm/ID tables that
+# sized the devices
+generated: ladder reset-view
 
 ladder:
 	$(PYTHON) design/ladder/ladder.py
+
+# The cells of the routed trim logic that act while it is held in reset (spice/thrim_ctl_reset.spice)
+reset-view:
+	$(PYTHON) flow/reset_view.py
 
 gmid:
 	$(PYTHON) design/gmid/gmid.py
@@ -83,7 +88,7 @@ pending:
 
 # What CI runs: rebuild, compare the generated files, test, own checks, sign-off, open items
 check: generated layout
-	git diff --exit-code -- spice/thrim_ladder.spice
+	git diff --exit-code -- spice/thrim_ladder.spice spice/thrim_ctl_reset.spice
 	$(MAKE) test
 	$(MAKE) rules
 	$(MAKE) stress

@@ -1,6 +1,7 @@
 Thrim beta-multiplier start from zero current, VIN ramped from 0 in 10 us
 .include spice/thrim.spice
 .include benches/rig.spice
+* Trim logic in its reset view (the rig), since the rig holds it in reset
 .option klu
 
 vin vin 0 pwl(0 0 10u {vdd})

@@ -1,6 +1,7 @@
 Thrim amplifier headroom: the smallest Vds - Vdsat of the amplifier's devices
 .include spice/thrim.spice
 .include benches/rig.spice
+* Trim logic in its reset view (the rig), since the rig holds it in reset
 .param iload=1m
 
 vin vin 0 dc {vdd}

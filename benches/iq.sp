@@ -1,6 +1,7 @@
 Thrim quiescent current at 0.1 mA, from a transient after start-up
 .include spice/thrim.spice
 .include benches/rig.spice
+* Trim logic in its reset view (the rig), since the rig holds it in reset
 .option klu
 .param iload=0.1m
 

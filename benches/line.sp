@@ -1,6 +1,7 @@
 Thrim line regulation at 10 mA, VIN 1.8 V against 3.3 V
 .include spice/thrim.spice
 .include benches/rig.spice
+* Trim logic in its reset view (the rig), since the rig holds it in reset
 .option klu
 
 * One power-up at 3.3 V, then VIN steps down to 1.8 V in 1 us and the loop settles

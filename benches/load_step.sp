@@ -1,6 +1,7 @@
 Thrim load step 0.1 to 10 mA and back, 1 us edges
 .include spice/thrim.spice
 .include benches/rig.spice
+* Trim logic in its reset view (the rig), since the rig holds it in reset
 .option klu
 
 vin vin 0 dc {vdd}

@@ -1,6 +1,7 @@
 Thrim loop gain, Tian's two injections at the gate ahead of the pass and sense gates
 .include spice/thrim.spice
 .include benches/rig.spice
+* Trim logic in its reset view (the rig), since the rig holds it in reset
 .param iload=1m
 .option klu
 

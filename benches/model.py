@@ -156,7 +156,7 @@ def write_loop_deck(run_dir, header, netlist, hint):
     lines = header_lines(header, netlist, "Thrim model bench: the regulator with its amplifier fed back from exactly 0.5 VOUT")
     if stdcells:
         lines.append(f".include {stdcells}")
-    lines += [f".include {ROOT / 'spice' / 'thrim.spice'}", ""] + loop_subcircuit() + [""]
+    lines += [f".include {path}" for path in trim_bench.TOP_FILES] + [""] + loop_subcircuit() + [""]
     lines += trim_bench.supply_lines(" ac 1") + [
         "",
         "* Feedback fraction as a source, so a DC sweep can move it",
@@ -164,7 +164,9 @@ def write_loop_deck(run_dir, header, netlist, hint):
         "bfeedback fbloop 0 V = v(vout) * v(ratio)",
     ]
     lines += trim_bench.trim_driver_lines() + [
-        "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 clk rst_n gate gate fbloop thrim_loop",
+        "* Trim logic in its reset view, since the bench holds it in reset",
+        "xctl vout 0 clk rst_n trim4 trim3 trim2 trim1 trim0 g4 g3 g2 g1 g0 thrim_ctl_reset",
+        "xdut vin 0 vout vref_in en g4 g3 g2 g1 g0 gate gate fbloop thrim_loop",
         "",
         f".include {hint}",
         ".end",

@@ -1,6 +1,7 @@
 Thrim output noise from 10 Hz to 100 kHz
 .include spice/thrim.spice
 .include benches/rig.spice
+* Trim logic in its reset view (the rig), since the rig holds it in reset
 .param iload=1m
 
 vin vin 0 dc {vdd} ac 1

@@ -1,6 +1,7 @@
 Thrim ready detector: VIN at which the loop is released on a slow ramp up, and held again on the way down
 .include spice/thrim.spice
 .include benches/rig.spice
+* Trim logic in its reset view (the rig), since the rig holds it in reset
 .option klu
 
 * Slow ramp up to 2.2 V, so the bias and the rail follow VIN, then down to 0.8 V at the same rate

@@ -1,7 +1,11 @@
 * Bench rig: the regulator with its reference, enable, trim, trim logic inputs and output capacitor
 * Decks name it xrig and its nets vin, vout and gate; a deck that does not open the loop ties GATE_EA to gate.
 .subckt rig VIN VOUT GATE_EA GATE
-xdut VIN 0 VOUT vref en trim4 trim3 trim2 trim1 trim0 clk rst_n GATE_EA GATE thrim_blocks
+xdut VIN 0 VOUT vref en g4 g3 g2 g1 g0 GATE_EA GATE thrim_blocks
+
+* The trim logic's reset view: the rig holds it in reset with its clock stopped, and only the
+* cells that drive G4..G0 then act (the routed netlist's Newton iterations cost five times as much)
+xctl VOUT 0 clk rst_n trim4 trim3 trim2 trim1 trim0 g4 g3 g2 g1 g0 thrim_ctl_reset
 
 * Bandgap through 10 kohm, EN tied to VIN, TRIM low through the driver's 1 kohm
 vbandgap bandgap 0 {vref}

@@ -40,6 +40,7 @@ rrst reset rst_n 1k
 rclkctl clock clk_ctl 100
 rrstctl reset rst_n_ctl 1k
 
+* The macro's own top level with the routed trim logic, since this bench clocks it
 xdut vin 0 vout vref en trim4 trim3 trim2 trim1 trim0 clk_ctl rst_n_ctl thrim
 
 * Output: core decoupling, a resistor that draws 10 mA at 1.2 V, and the clocked logic
@@ -58,8 +59,8 @@ bdeviation deviation 0 v=100*max(v(vout) - v(upper), v(lower) - v(vout))/1.2
 
 * The select word must hold t = -1 (Gray 10000) while the trim logic leaves reset and takes over,
 * up to the first trim change; any line that leaves its level counts
-bselect select 0 v=max(max(abs(v(xdut.xblocks.g4) - v(vout)), v(xdut.xblocks.g3)),
-+ max(max(v(xdut.xblocks.g2), v(xdut.xblocks.g1)), v(xdut.xblocks.g0)))
+bselect select 0 v=max(max(abs(v(xdut.g4) - v(vout)), v(xdut.g3)),
++ max(max(v(xdut.g2), v(xdut.g1)), v(xdut.g0)))
 .meas tran release_select_v max v(select) from={tclk0} to={tstep1}
 
 * ERR is 1 V for one clock period per wrong step, so its integral over tclk counts them

@@ -1,6 +1,7 @@
 Thrim slow VIN ramp: 0 to vdd in 1 ms, held, then back to 0 in 1 ms, at 1 mA
 .include spice/thrim.spice
 .include benches/rig.spice
+* Trim logic in its reset view (the rig), since the rig holds it in reset
 .param trise=1m thold=0.2m tfall=1m
 
 vin vin 0 pwl(0 0 {trise} {vdd} {trise+thold} {vdd} {trise+thold+tfall} 0)

@@ -10,7 +10,8 @@
 .include cells.inc
 .include save.inc
 
-xdut vin 0 vout vref en trim4 trim3 trim2 trim1 trim0 clk rst_n thrim
+* Trim logic in its reset view, since RST_N is held low
+xdut vin 0 vout vref en trim4 trim3 trim2 trim1 trim0 clk rst_n thrim_held
 
 * Supply and enable; EN follows VIN through its driver's 1 kohm, drops at 45 us and returns at 75 us
 vin vin 0 pwl(0 0 10u 3.6)

@@ -42,6 +42,10 @@ NO_HINT = "* No hint\n"
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# The macro's top level with the trim logic's reset view in place of its routed netlist. The bench
+# holds the logic in reset throughout, where only its select output stage acts.
+TOP_FILES = (ROOT / "spice" / "thrim.spice", ROOT / "benches" / "thrim_held.spice")
+
 # A reload that kept the mismatch draw repeats the trim reading, and a restart on the
 # powered-up branch repeats the continuation that led to it, within the Newton
 # tolerance (reltol 1e-4 of 1.2 V). A new draw or another branch moves VOUT by millivolts.
@@ -61,7 +65,7 @@ def environment(name):
 
 def stdcell_file(netlist_text, run_dir):
     """Write the kit stdcells that the netlist uses but lacks; None when it has them all."""
-    top = (ROOT / "spice" / "thrim.spice").read_text()
+    top = "\n".join(path.read_text() for path in TOP_FILES)
     defined, used = ngspice.subcircuit_names(netlist_text + "\n" + top)
     missing = sorted(name for name in used - defined if name.startswith("sg13g2_"))
     if not missing:
@@ -137,9 +141,10 @@ def write_deck(run_dir, hint):
     ]
     if stdcells:
         lines.append(f".include {stdcells}")
-    lines += [f".include {ROOT / 'spice' / 'thrim.spice'}", ""] + supply_lines() + trim_driver_lines()
+    lines += [f".include {path}" for path in TOP_FILES] + [""] + supply_lines() + trim_driver_lines()
     lines += [
-        "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 clk rst_n thrim",
+        "* Trim logic in its reset view, since the bench holds it in reset",
+        "xdut vin 0 vout vref_in en trim4 trim3 trim2 trim1 trim0 clk rst_n thrim_held",
         "",
         f".include {hint}",
         ".end",

@@ -1,6 +1,7 @@
 Thrim VIN dip: up from 0 in 10 us, then down to vlow and back in 20 us edges
 .include spice/thrim.spice
 .include benches/rig.spice
+* Trim logic in its reset view (the rig), since the rig holds it in reset
 .param vlow=1.0 iload=1m
 
 vin vin 0 pwl(0 0 10u {vdd} 60u {vdd} 80u {vlow} 100u {vlow} 120u {vdd})

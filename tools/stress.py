@@ -267,13 +267,14 @@ def leaf_files(config):
         cells = tomllib.loads(Path(config).read_text()).get("cell", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StressError(f"{config}: {error}") from error
-    files = [ROOT / "spice" / "thrim.spice"]
+    tops = [ROOT / "spice" / "thrim.spice", ROOT / "benches" / "thrim_held.spice"]
+    files = []
     for cell in cells:
         schematic = cell.get("schematic", [])
         files += [ROOT / name for name in ([schematic] if isinstance(schematic, str) else schematic)]
-    if len(files) < 2:
+    if not files:
         raise StressError(f"{config}: no [[cell]] schematics")
-    return files
+    return tops + files
 
 
 def simulate(deck, files, nodes, folder, timeout):
@@ -315,7 +316,7 @@ def main(argv=None):
         files = leaf_files(options.config)
         subckts = read_netlist(files)
         bench = ["vin", "0", "vout", "vref", "en", "trim4", "trim3", "trim2", "trim1", "trim0", "clk", "rst_n"]
-        devices = flatten(subckts, "thrim", bench, "xdut")
+        devices = flatten(subckts, "thrim_held", bench, "xdut")
         if not devices:
             raise StressError("the regulator holds no sg13_hv device")
         nodes = {name for device in devices for name in (device.drain, device.gate, device.source)} - {"0"}
