@@ -2,8 +2,9 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all generated gmid ladder reset-view layout layout-plot headroom yield test stress rules crossings extract run logic flow ctl-netlist logic-netlist signoff signoff-core pending check clean
+.PHONY: all generated gmid ladder reset-view layout layout-plot headroom yield test stress rules crossings extract run logic flow ctl-netlist logic-netlist cosim signoff signoff-core pending check clean
 
 all: generated
 
@@ -76,7 +77,15 @@ ctl-netlist: flow
 logic-netlist: flow
 	$(PYTHON) benches/logic.py --netlist build/flow/results/ihp-sg13g2/thrim_ctl/base/6_final.v
 
-signoff: layout
+# The trim logic's RTL as an Icarus image for d_cosim in the views bench, build/cosim/thrim_ctl.vvp.
+# The timescale file goes first: without one the image runs in 1 s ticks and its outputs never move.
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -s thrim_ctl_cosim -o build/cosim/thrim_ctl.vvp benches/cosim_timescale.v \
+		$(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v rtl/thrim_ctl.sv benches/thrim_ctl_cosim.sv
+
+signoff: layout cosim
 	$(SIGNOFF) run signoff/thrim.toml
 
 signoff-core: layout
