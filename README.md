@@ -30,7 +30,8 @@ A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives t
 | thrim_ladder | spice/thrim_ladder.spice | rppd ladder and tap tree, typed out by design/ladder/ladder.py |
 | thrim_trim | spice/thrim_trim.spice | Clamped logic rail, undervoltage lockout (VIN against VREF), EN input, five level shifters |
 | thrim_ctl | rtl/thrim_ctl.sv; spice/thrim_ctl.spice, generated from the routed netlist by flow/spice_netlist.py | Trim synchroniser and stepper on VOUT (155 cells, 21 flip-flops) |
-| thrim | spice/thrim.spice | Top level with estimated wire loads |
+| thrim_ctl_reset | spice/thrim_ctl_reset.spice, generated from spice/thrim_ctl.spice by flow/reset_view.py | The cells of thrim_ctl that act while RST_N is low, for the benches that hold it in reset (20 cells, 6 ties) |
+| thrim | spice/thrim.spice | Top level with estimated wire loads: thrim_ctl and thrim_blocks, the analog cells |
 
 Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` writes from ngspice sweeps.
 

@@ -79,6 +79,6 @@ tests/test_ctl_netlist.py simulates the netlist at tt in ngspice (tests/cases/th
 
 ## In the regulator
 
-spice/thrim.spice places thrim_ctl between the TRIM pins and thrim_trim, supplied from VOUT, and CLK and RST_N are ports of the macro. Every bench but the run bench ties CLK and RST_N low through 1 kohm, so the select word is the Gray code of TRIM through gates and every analysis stays an operating point. The run bench clocks the logic at 10 MHz, releases RST_N at t = -1 and has the logic walk the code to +1 and back to 0 (note on the run bench).
+spice/thrim.spice places thrim_ctl between the TRIM pins and thrim_trim, supplied from VOUT, and CLK and RST_N are ports of the macro. Every bench but the run bench ties CLK and RST_N low through 1 kohm, so the select word is the Gray code of TRIM through gates and every analysis stays an operating point. Those benches simulate thrim_ctl_reset, the cells of the routed netlist that act in reset, in place of the whole logic (note on the reset view). The run bench clocks the logic at 10 MHz, releases RST_N at t = -1 and has the logic walk the code to +1 and back to 0 (note on the run bench).
 
 The first netlist glitched at the handover. Synthesis had merged the tracking multiplexer into the Gray gates, with tracking reaching the two terms of an AOI through an inverter on one side and a buffer on the other. In a run of the netlist alone (ff, 105 C, 10 MHz clock, release at TRIM = -1) G2 and G1 rose to 0.89 and 1.03 V for under a nanosecond at the seventh clock edge, and the run bench read 1.23 V on the select word at fast_hot. A glitch that reaches the level shifters can switch the tree through a distant tap. The RTL now instantiates the kit's sg13g2_mux2_1 on each line, with select on A0, the Gray code of TRIM on A1 and tracking on S. The cell's pull-up and pull-down paths both hold the output while its two data inputs are equal, whichever way S goes, so the handover cannot glitch. The same run of the netlist alone, with the sign-off's tolerances, then kept every line within 1 mV of its level (with ngspice's default abstol of 1 pA it stopped at that edge with a time step too small), and the logic bench and the reset test compile the RTL with the kit's Verilog cell models. The multiplexers and the Gray gates that they keep separate add 17 cells (155 in all).

@@ -1,0 +1,47 @@
+# Reset view of the trim logic
+
+Every bench but the run bench holds thrim_ctl in reset with its clock stopped (RST_N and CLK low through 1 kohm). There the logic only puts the Gray code of TRIM on G4..G0, through its five output multiplexers with tracking set. Yet the routed netlist's 155 cells and 1442 PSP transistors made each Newton iteration cost about five times as much. These benches now simulate thrim_ctl_reset instead, the cells of the routed netlist that act while RST_N is low, and only the run bench keeps the whole logic.
+
+## The view
+
+flow/reset_view.py (`make reset-view`) reads spice/thrim_ctl.spice and writes spice/thrim_ctl_reset.spice, with exactly the ports of thrim_ctl. It walks back from G4..G0 through combinational cells and keeps every cell it meets. A flip-flop output it meets becomes a kit tie cell at the flop's reset level. That level comes from the kit's Liberty file (the ff or latch group's clear, and whether the pin's function is IQ or IQN). The script stops on a flop without a plain active-low clear, on a flop whose reset pin does not trace back to RST_N, on RST_N or CLK reaching G through logic, and on a net without a driver. A reset pin counts as held by RST_N when it is RST_N through buffers, or the output of a flop with a held reset and reset level 0, which covers the internal reset synchroniser. Wire loads (cparasitic) on kept nets are kept, so the view follows the routed netlist once it carries extracted wire capacitance. CLK and RST_N stay ports with nothing inside on them.
+
+For the present netlist the view holds 20 cells and 6 ties:
+
+| Cells | Count | Role in reset |
+|---|---|---|
+| sg13g2_buf_1 input buffers | 5 | TRIM4..TRIM0 |
+| sg13g2_xor2_1 | 4 | Gray code of TRIM |
+| sg13g2_mux2_1 | 5 | Output multiplexers, S = tracking |
+| sg13g2_buf_1 output buffers | 5 | G4..G0 |
+| sg13g2_inv_1 | 1 | tracking from the inverted tracking flop |
+| sg13g2_tielo | 6 | select_4..select_0 and the tracking flop, at their reset level |
+
+The tracking register is a reset-to-1 flop built from an sg13g2_dfrbpq_1 and an inverter, so its tie is low and the inverter stays.
+
+## Structure
+
+spice/thrim.spice now instantiates the trim logic in the macro's top level, beside thrim_blocks, which takes G4..G0 as ports and keeps their wire loads. The rig (benches/rig.spice) places thrim_ctl_reset and thrim_blocks itself, so the inner names that the decks and the .nodeset hints use (xrig.xdut.xcore..., xrig.xdut.fb) are unchanged. The trim and model benches and the stress check instantiate thrim_held (benches/thrim_held.spice), the macro's top level with the same ports and the reset view inside. The model bench's loop deck places thrim_ctl_reset beside its thrim_loop. The run bench keeps thrim with the routed netlist, since it clocks the logic, and probes the select lines as v(xdut.g4) and so on.
+
+thrim_ctl_reset is a [[cell]] of signoff/thrim.toml, and the trim and model benches list it instead of thrim_ctl. Sign-off then supplies its kit cells, sg13g2_tielo among them, which thrim_ctl does not use, in each deck's cells.spice and in $SIGNOFF_NETLIST.
+
+## Why not the RTL through d_cosim
+
+The first plan was the RTL in Icarus inside ngspice (d_cosim, simulation="ivlng"). ngspice-45's d_cosim fails these benches in two ways, both reproduced under `signoff sim` with an uncommitted configuration that includes the limits file and one deck each (RTL image of make cosim, TRIM = 11001, whose Gray code is 10101):
+
+- At an operating point the co-simulator is never run, and its outputs stay at the zero written at start. An `op` gave G = 00000, while a transient alone gave 10101.
+- Icarus's libvvp runs once per process. The transient after that `op` printed "This VVP simulation has already run and can not be reused" and "mismatched XSPICE/co-simulator input counts: 7/0", and G stayed 00000. Sign-off voids such a run as an ngspice error.
+
+The psrr, loop and noise benches rely on operating points, the loop bench runs two analyses, and the trim and model benches run dozens in one session at nonzero codes. Within a single transient, d_cosim does work, so the views bench below uses it as a reference.
+
+## Views bench
+
+benches/views.sp steps TRIM through all 32 codes, one every 100 ns, from drivers of 1 kohm with 1 ns edges, with RST_N and CLK held low. The routed netlist and the reset view each drive their own thrim_trim, and the RTL runs in the same transient through d_cosim (image build/cosim/thrim_ctl.vvp, built by `make cosim` from rtl/thrim_ctl.sv with a timescale file first). In the last 30 ns of every code it measures the largest difference between corresponding select lines of the two transistor views (row reset_view_select, at most 0.1 V) and counts the codes where a routed select line, at half VOUT, differs from the RTL's (row reset_view_rtl, 0). Both rows run at tt only.
+
+The bench sets its own short power-up (4 us), since only the shifters' rails need one, and `.option xtrtol=7`, since ngspice otherwise drops trtol to 1 for the whole circuit as soon as XSPICE devices are present.
+
+RESULT_VIEWS
+
+## Before and after
+
+RESULT_TABLE
