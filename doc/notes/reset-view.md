@@ -40,7 +40,7 @@ benches/views.sp steps TRIM through all 32 codes, one every 100 ns, from drivers
 
 The bench sets its own short power-up (4 us), since only the shifters' rails need one, and `.option xtrtol=7`, since ngspice otherwise drops trtol to 1 for the whole circuit as soon as XSPICE devices are present.
 
-RESULT_VIEWS
+In `signoff sim signoff/thrim.toml views --corner tt -j 1` (core not involved, logic and shifters on the schematic) the two transistor views differed by at most 0.63 uV on any select line in any window, and the routed netlist matched the RTL at all 32 codes. The run took 485 CPU seconds, most of it the routed netlist in 1600 time points of at most 2 ns.
 
 ## Before and after
 
