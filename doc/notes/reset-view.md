@@ -44,4 +44,23 @@ In `signoff sim signoff/thrim.toml views --corner tt -j 1` (core not involved, l
 
 ## Before and after
 
-RESULT_TABLE
+Each bench ran once at tt with `signoff sim signoff/thrim.toml BENCH --corner tt -j 1` (trim with `--samples 2 --at vref=0.6`, psrr with `--at iload=1e-4`, loop with `--at iload=1e-3`), before on the revision ahead of the reset view (6a10f5f) and after on the reset view (b7ccc0d), with the core extracted and the other cells on the schematic. CPU is the user time of the whole `signoff sim` process tree from /usr/bin/time. The machine was shared with other runs, so the times are only a guide, and three runs before hit the bench's time limit.
+
+| Bench, corner | Figures before | Figures after | CPU before | CPU after |
+|---|---|---|---|---|
+| psrr, tt, 0.1 mA | 65.777, 28.544, 13.211 dB (DC, 100 kHz, 1 MHz) | 65.776, 28.544, 13.206 dB | 292 s | 83 s |
+| model, tt | vout_diff 0.0265 mV, model_error 0.0548%, code 0 | 0.0266 mV, 0.0549%, code 0 | 477 s | 122 s |
+| trim, tt, VREF 0.6 V, samples 1 and 2 | untrimmed 1.20373 and 1.19915 V, codes -1 and 0, error 0.1111 and 0.1041% | untrimmed 1.19704 and 1.18830 V, codes +1 and +3, error 0.2066 and 0.3091% | 482 s | 129 s |
+| line, tt | deviation 0.00315% | not run | 338 s |  |
+| loop, tt, 1 mA | 49.49 deg, 3.804 MHz | 49.48 deg, 3.807 MHz | 556 s | 239 s |
+| noise, tt | 93.833 uVrms | not run | 311 s |  |
+| startup, tt | 17.389 us, 1.2002 V peak | not run | 252 s |  |
+| iq, tt | 20.483 uA | not run | 162 s |  |
+| load_step, tt | no value, stopped at the 5 minute limit | not run | over 305 s |  |
+| ready, tt | no value, stopped at the 5 minute limit | not run | over 303 s |  |
+| model, slow_cold | no value, stopped at the 12 minute limit | vout_diff 0.0292 mV, model_error 0.0435%, code 0 | over 723 s | 165 s |
+| trim, slow_cold, VREF 0.6 V, samples 1 and 2 | sample 1: untrimmed 1.19909 V, code 0, error 0.1100%; sample 2 not finished | not run |  |  |
+| core_start (signoff/thrim_core.toml), tt | 10.0 us (README) | 10.03 us | | 164 s |
+| make stress | 3.013 V gs, 3.163 V gd, no failure (note on the disabled stress) | 3.013 V, 3.163 V, no failure | 4.6 min (same note) | 119 s |
+
+The benches without mismatch agree to their printed resolution, apart from the last digits of psrr at 1 MHz (0.005 dB), of the model's agreement (0.0001 mV) and of the loop at 1 mA (0.01 deg, 3 kHz). The reset view leaves out the capacitance of the other 135 cells on VOUT, which is a likely cause of the loop's move. The rows marked not run were still queued when the runs had to stop, so their after figures are open. The trim bench's samples moved by millivolts because they are other draws. The kit's sg13_lv devices are simulated with mismatch too (mos_tt_mismatch), so each of the 1442 transistors of the routed logic took numbers from the seeded sequence, and without them the analog devices receive different ones. The same seed therefore gives a different part, and vout_trimmed will show other values over its 90 runs, which says nothing about the view.
