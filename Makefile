@@ -2,16 +2,22 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all generated gmid ladder layout layout-plot headroom yield test stress rules crossings extract run logic flow ctl-netlist logic-netlist signoff signoff-core pending check clean
+.PHONY: all generated gmid ladder reset-view layout layout-plot headroom yield test stress rules crossings extract run logic flow ctl-netlist logic-netlist cosim signoff signoff-core pending check clean
 
 all: generated
 
-# Generated sources: the ladder netlist, and the gm/ID tables that sized the devices
-generated: ladder
+# Generated sources: the ladder netlist, the trim logic's reset view, and the gm/ID tables that
+# sized the devices
+generated: ladder reset-view
 
 ladder:
 	$(PYTHON) design/ladder/ladder.py
+
+# The cells of the routed trim logic that act while it is held in reset (spice/thrim_ctl_reset.spice)
+reset-view:
+	$(PYTHON) flow/reset_view.py
 
 gmid:
 	$(PYTHON) design/gmid/gmid.py
@@ -71,7 +77,15 @@ ctl-netlist: flow
 logic-netlist: flow
 	$(PYTHON) benches/logic.py --netlist build/flow/results/ihp-sg13g2/thrim_ctl/base/6_final.v
 
-signoff: layout
+# The trim logic's RTL as an Icarus image for d_cosim in the views bench, build/cosim/thrim_ctl.vvp.
+# The timescale file goes first: without one the image runs in 1 s ticks and its outputs never move.
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -s thrim_ctl_cosim -o build/cosim/thrim_ctl.vvp benches/cosim_timescale.v \
+		$(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v rtl/thrim_ctl.sv benches/thrim_ctl_cosim.sv
+
+signoff: layout cosim
 	$(SIGNOFF) run signoff/thrim.toml
 
 signoff-core: layout
@@ -83,7 +97,7 @@ pending:
 
 # What CI runs: rebuild, compare the generated files, test, own checks, sign-off, open items
 check: generated layout
-	git diff --exit-code -- spice/thrim_ladder.spice
+	git diff --exit-code -- spice/thrim_ladder.spice spice/thrim_ctl_reset.spice
 	$(MAKE) test
 	$(MAKE) rules
 	$(MAKE) stress
