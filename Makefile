@@ -95,14 +95,12 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# What CI runs: rebuild, compare the generated files, test, own checks, sign-off, open items
-check: generated layout
+# What CI runs: rebuild, compare the generated files, test, own checks, sign-off, open items.
+# The regulator's sign-off is the longest part, so the tests, the own checks and the core's
+# sign-off run beside it; each one's output is printed whole when it ends.
+check: generated layout cosim
 	git diff --exit-code -- spice/thrim_ladder.spice spice/thrim_ctl_reset.spice
-	$(MAKE) test
-	$(MAKE) rules
-	$(MAKE) stress
-	$(MAKE) signoff-core
-	$(MAKE) signoff
+	$(MAKE) -j 5 --output-sync=target signoff test rules stress signoff-core
 	$(MAKE) pending
 
 clean:
