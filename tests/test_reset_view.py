@@ -34,7 +34,8 @@ def test_kit_reset_levels(cells):
 
 
 def test_small_case(cells):
-    lines, kept, ties = reset_view.reset_view(small_case(), cells)
+    definitions, lines, kept, ties = reset_view.reset_view(small_case(), cells)
+    assert definitions == []
     assert sorted(kept) == sorted(["xin0", "xin1", "xgray", "xtrackinv", "xtrackq", "xmux0", "xmux1",
                                    "xout0", "xout1", "xout2", "xout3", "xout4", "xzero"])
     assert ties == {"trackn": (0, "xtrack"), "sel0": (0, "xsel0"), "sel0n": (1, "xsel0")}
@@ -47,7 +48,7 @@ def test_small_case(cells):
 
 def test_without_wire_loads(cells):
     text = "\n".join(line for line in small_case().splitlines() if "cparasitic" not in line)
-    lines, kept, ties = reset_view.reset_view(text, cells)
+    _, lines, kept, ties = reset_view.reset_view(text, cells)
     assert len(lines) == len(kept) + len(ties)
 
 
@@ -70,8 +71,32 @@ def test_undriven_select_fails(cells):
         reset_view.reset_view(text, cells)
 
 
+DRAWN_XOR = """.subckt sg13g2_xor2_1_drawn X A B VDD VSS
+XN0 net1 A VSS VSS sg13_lv_nmos w=550.00n l=130.00n
+xcnet1 net1 VSS cparasitic c=0.5f
+.ends sg13g2_xor2_1_drawn
+"""
+
+
+def test_drawn_cells_are_carried(cells):
+    text = DRAWN_XOR + small_case().replace("VOUT VSS sg13g2_xor2_1", "VOUT VSS sg13g2_xor2_1_drawn")
+    definitions, lines, kept, _ = reset_view.reset_view(text, cells)
+    assert "xgray" in kept
+    assert "xgray g0n t1 t0 VOUT VSS sg13g2_xor2_1_drawn" in lines
+    assert definitions[0] == ".subckt sg13g2_xor2_1_drawn X A B VDD VSS"
+    assert "xcnet1 net1 VSS cparasitic c=0.5f" in definitions
+    assert ".ends sg13g2_xor2_1_drawn" in definitions
+
+
+def test_drawn_cell_with_other_pins_fails(cells):
+    text = DRAWN_XOR.replace("X A B VDD VSS", "X B A VDD VSS") + small_case().replace(
+        "VOUT VSS sg13g2_xor2_1", "VOUT VSS sg13g2_xor2_1_drawn")
+    with pytest.raises(reset_view.ViewError, match="has pins"):
+        reset_view.reset_view(text, cells)
+
+
 def test_committed_view_is_current(cells, tmp_path):
-    lines, _, _ = reset_view.reset_view((ROOT / "spice" / "thrim_ctl.spice").read_text(), cells)
+    definitions, lines, _, _ = reset_view.reset_view((ROOT / "spice" / "thrim_ctl.spice").read_text(), cells)
     output = tmp_path / "thrim_ctl_reset.spice"
-    reset_view.write(lines, ROOT / "spice" / "thrim_ctl.spice", output)
+    reset_view.write(definitions, lines, ROOT / "spice" / "thrim_ctl.spice", output)
     assert output.read_text() == (ROOT / "spice" / "thrim_ctl_reset.spice").read_text()
