@@ -6,15 +6,12 @@ Thrim main function: the regulator powers clocked logic while the trim steps acr
 * logic in reset and the clock stopped. The clock starts at tclk0 and RST_N rises two periods
 * later, so the trim logic leaves reset at a nonzero code and must hold it. TRIM then moves to
 * t = +1, which the logic walks through t = 0 one step per period, and back to t = 0. The error is
-* judged from the first clock edge to the end. Each move gets tband, four periods through the
-* synchroniser and the steps and 0.8 us for the loop to settle at slow_cold, and each new code is
-* then held for 0.4 us.
-* The clock runs at 5 MHz rather than the core's 50 MHz to bound the CPU time. Every edge costs
-* several seconds with the routed logic, and the settling windows are fixed in time by the loop,
-* so a slower clock judges the same phases with fewer edges. The start-up settles within 1% by
-* 32 us at slow_cold, so the clock starts at 36.2 us.
-.param tclk=200n tclk0=36.2u tband={4*tclk+0.8u} thold=0.4u
-.param tstep1={tclk0+9*tclk+20n} tstep2={tstep1+tband+thold} tend={tstep2+tband+thold}
+* judged from the first clock edge to the end, and each move gets tband to reach its new code
+* through the synchroniser and to settle. The clock runs at 10 MHz rather than the core's 50 MHz
+* to bound the CPU time: with the extracted core every cycle costs several seconds. The start-up
+* settles within 1% by 32 us at slow_cold, so the clock starts at 36.2 us; with the first edge at
+* 36 us the run at tt once stopped at 38.7 us with a time step too small, 'cause unrecorded'.
+.param tclk=100n tclk0=36.2u tstep1={tclk0+1.02u} tstep2={tclk0+2.62u} tband=1.2u tend={tclk0+4.22u}
 
 * Supply, reference through 10 kohm, enable through 1 kohm
 vin vin 0 pwl(0 0 10u {vdd})
