@@ -1,5 +1,6 @@
 * thrim_ctl from its generated netlist at tt: reset released at TRIM = +7, then a step to +8
 .lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include spice/thrim_ctl.spice
 
