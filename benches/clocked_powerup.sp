@@ -7,7 +7,7 @@ Thrim trim logic leaving reset at t = -1 right after the power-up: select word a
 * TRIM on the fourth rising edge after the release. The run bench stopped at fast_hot_1v8 on
 * that edge until the cells carried their drawn inner-node capacitance (note on the logic-node
 * stops).
-.param tclk=100n tclk0=100n tend={tclk0+10*tclk}
+.param tclk=100n tclk0=100n
 
 vin vin 0 {vdd}
 vbandgap bandgap 0 {vref}
@@ -38,9 +38,10 @@ bselect select 0 v=max(max(abs(v(xdut.xblocks.g4) - v(vout)), v(xdut.xblocks.g3)
 
 .control
 save v(vout) v(select)
-tran 1n {tend} 0 10n
-meas tran select_v max v(select) from=0 to={tend}
-meas tran vout_avg avg v(vout) from={tend-2*tclk} to={tend}
+* Ten clock periods from tclk0, the last two averaged for VOUT
+tran 1n 1.1u 0 10n
+meas tran select_v max v(select) from=0 to=1.1u
+meas tran vout_avg avg v(vout) from=0.9u to=1.1u
 let vout_error_pct = 100 * abs(vout_avg - 1.2 * (1 - 0.0039)) / (1.2 * (1 - 0.0039))
 print select_v vout_error_pct
 .endc
