@@ -40,8 +40,11 @@ def subcircuits(text):
         elif current is None:
             continue
         elif keyword.startswith("x") and len(words) >= 6 and words[5].startswith("sg13_"):
-            parameters = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            current["devices"].append((*words[1:6], value(parameters["w"]), value(parameters["l"])))
+            parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            if "w" not in parameters or "l" not in parameters:
+                raise CapacitanceError(f"transistor without w or l: {line.strip()[:80]}")
+            width = value(parameters["w"]) * value(parameters.get("m", "1"))
+            current["devices"].append((*words[1:6], width, value(parameters["l"])))
         elif keyword.startswith("c") and len(words) == 4:
             current["capacitors"].append((words[1], words[2], value(words[3])))
         else:
