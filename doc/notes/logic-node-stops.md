@@ -50,10 +50,12 @@ Every run below is `signoff sim signoff/thrim.toml BENCH --corner C -j 1` with t
 | noise | slow_cold | stopped in the power-up | 83.437 uVrms | 409 s |
 | ready | slow_cold | stopped at 52.3 us | release 1.5062 V, hold margin 4.5 mV, hysteresis 56.6 mV | 461 s |
 | run | fast_hot_1v8 | stopped at 36.7 us | error 0.703%, no logic error, release select 0.19 mV | 2192 s |
-RUNROWS
+| run | tt | completed (1.18%) | error 1.184%, no logic error, release select 0.19 mV | 2152 s |
+| run | fast_hot | completed (1.31%) | error 1.316%, no logic error, release select 0.19 mV | 1933 s (file times) |
+| run | slow_cold | completed (0.66%) | error 0.659%, no logic error, release select 0.17 mV | 2244 s |
 | powerup | slow_cold | stopped in the power-up after 132 s | 0.0066%, select 1.8 nV | 357 s |
 
-The figures match those of the runs before the XOR cells came in (line 0.003769%, phase margin 46.84 deg, noise 83.437 uVrms, ready 1.5062, 0.0045 and 0.0566 V). The CPU times are two to three times those in the note on the operating point. Part of that is the shared machine (a run of the run bench at tt on the netlist without the fix, on the same machine in the same hour, took 31 minutes by its folder's file times, against about 20 minutes on a quiet machine), and part is the capacitance itself: in the plain transient above, 0.1 fF on every inner node cost 195 s and the drawn values 239 s, since the larger capacitors on the driven nodes slow their edges and the step control follows them. The ready bench now has 10 minutes and the run bench 60.
+The figures match those of the runs before the XOR cells came in (line 0.003769%, phase margin 46.84 deg, noise 83.437 uVrms, ready 1.5062, 0.0045 and 0.0566 V) and those of the run bench at the corners where it completed before (1.18% at tt, 0.66% at slow_cold, 1.31% at fast_hot). The CPU times are two to three times those in the note on the operating point. Part of that is the shared machine (a run of the run bench at tt on the netlist without the fix, on the same machine in the same hour, took 31 minutes by its folder's file times, against about 20 minutes on a quiet machine), and part is the capacitance itself: in the plain transient above, 0.1 fF on every inner node cost 195 s and the drawn values 239 s, since the larger capacitors on the driven nodes slow their edges and the step control follows them. The ready bench now has 10 minutes and the run bench 60.
 
 ## Regression bench
 
