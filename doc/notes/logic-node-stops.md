@@ -41,7 +41,7 @@ The generator fails on a missing or unreadable SPEF, a net that the SPEF and the
 
 ## Runs with the fix
 
-Every run below is `signoff sim signoff/thrim.toml BENCH --corner C -j 1` with the netlist of revision 65c9662 (later commits leave the netlist as it is), single runs on a machine shared with other simulations, with CPU times as user times from `time`. The ready run hit the bench's old time-out of 5 minutes and was finished by running ngspice by hand on the deck that signoff had written. The run bench at tt and slow_cold ran under a second bench name that pointed at benches/run.sp, so that three corners could run at once. Before the fix the same decks stopped.
+Every run below is `signoff sim signoff/thrim.toml BENCH --corner C -j 1` with the netlist of revision 65c9662 (later commits leave the netlist as it is), single runs on a machine shared with other simulations, with CPU times as user times from `time`. The ready run hit the bench's old time-out of 5 minutes and was finished by running ngspice by hand on the deck that signoff had written. The run bench at tt and slow_cold ran under a second bench name that pointed at benches/run.sp, so that three corners could run at once. The column Before gives what the same deck did on the netlist without the fix.
 
 | Bench | Corner | Before | With the fix | CPU time |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ Every run below is `signoff sim signoff/thrim.toml BENCH --corner C -j 1` with t
 | run | slow_cold | completed (0.66%) | error 0.659%, no logic error, release select 0.17 mV | 2244 s |
 | powerup | slow_cold | stopped in the power-up after 132 s | 0.0066%, select 1.8 nV | 357 s |
 
-The figures match those of the runs before the XOR cells came in (line 0.003769%, phase margin 46.84 deg, noise 83.437 uVrms, ready 1.5062, 0.0045 and 0.0566 V) and those of the run bench at the corners where it completed before (1.18% at tt, 0.66% at slow_cold, 1.31% at fast_hot). The CPU times are two to three times those in the note on the operating point. Part of that is the shared machine (a run of the run bench at tt on the netlist without the fix, on the same machine in the same hour, took 31 minutes by its folder's file times, against about 20 minutes on a quiet machine), and part is the capacitance itself: in the plain transient above, 0.1 fF on every inner node cost 195 s and the drawn values 239 s, since the larger capacitors on the driven nodes slow their edges and the step control follows them. The ready bench now has 10 minutes and the run bench 60.
+The figures match those of the runs before the XOR cells came in (line 0.003769%, phase margin 46.84 deg, noise 83.437 uVrms, ready 1.5062, 0.0045 and 0.0566 V) and those of the run bench at the corners where it completed before (1.18% at tt, 0.66% at slow_cold, 1.31% at fast_hot). The CPU times are two to three times those in the note on the operating point. Part of that is the shared machine (a run of the run bench at tt on the netlist without the fix, on the same machine in the same hour, took 31 minutes by its folder's file times, against about 20 minutes on a quiet machine), and part is the capacitance itself: in the plain transient above, 0.1 fF on every inner node cost 195 s and the drawn values 239 s, probably because the larger capacitors on the driven nodes slow their edges and the step control follows them. The ready bench now has 10 minutes and the run bench 60.
 
 ## Regression bench
 
