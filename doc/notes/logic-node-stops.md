@@ -62,3 +62,18 @@ The figures match those of the runs before the XOR cells came in (line 0.003769%
 benches/powerup.sp powers the macro up through the configuration's own power-up, with the logic in reset and TRIM at t = 0, and then runs 200 ns. Its rows, at slow_cold only, are powerup_vout (VOUT within 1% of 1.200 V) and powerup_select (no select line above 0.3 V). With the netlist from before the fix in its run folder it stopped in the power-up after 132 s, as the line bench did.
 
 The stop at a clock edge has no short bench. A deck that took the same power-up at fast_hot_1v8, then released RST_N with TRIM at t = -1 and ran ten clock edges at 10 MHz, completed with the netlist from before the fix as well (481 s, select word within 0.1 mV of 10000), so it did not reproduce the stop and was dropped. That stop needed the run bench's own history (the power-up inside the transient with 2 ns steps, and the logic load), and the run bench itself, which CI runs at every corner, remains its test.
+
+## The clock edge that loads TRIM is still fragile
+
+The drawn capacitance cures the stops in the power-up, but the stop at a clock edge has not been explained. It always falls on the same edge of the run bench, the one at which trim_sync first loads TRIM after reset and the stepper's gates switch together, and it always has the same signature: the last accepted point lies exactly on the breakpoint where the clock starts to rise, ngspice then cuts the step to 2.5e-20 s with "cause unrecorded", and in the failed Newton steps the rppd resistors on VOUT and VIN (ladder, lockout divider, the pass cell's rsd) report voltages beyond their vmax. The node voltages at that last point are ordinary: VOUT at 1.1985 V, the gate at 2.38 V, and the dynamic nodes inside the flip-flops between -0.14 and 1.31 V, as after every falling clock edge.
+
+Four runs of the run bench's deck at tt, each a plain `ngspice -b` of the deck that signoff had written, or `signoff sim` where named, reproduce it.
+
+| Deck at tt | Trim logic netlist | Result |
+|---|---|---|
+| 10 MHz, `set xtrtol=7` (XSPICE keeps ngspice's default trtol), power-up and 10 periods | without and with the routed wire loads, and with the drawn capacitance | stopped at 36.7 us in all three, 306 to 378 s |
+| 10 MHz, no XSPICE checker in the logic load (so trtol 7 as well) | without either | stopped at 13.1 us in the power-up, trouble at vref, 105 s |
+| 5 MHz clock, trtol 1 (`signoff sim ... run --corner tt`) | without either, and with both | stopped at 37.2 us, the same edge, 490 and 497 s |
+| 10 MHz, trtol 1, the bench as committed | with both | completed, 1.184% (table above) |
+
+The 5 MHz deck completed at slow_cold (0.690%, 1694 s) and at fast_hot_1v8 (0.728%, 1527 s). So the run bench stays at 10 MHz with XSPICE's trtol of 1, where all four corners completed, and any change to its clock, its step control or the logic's netlist must be run again at the four corners. A 5 MHz clock would have cut the bench's CPU time by about a quarter (note on CI time). The cause is open and stands in signoff/pending.
