@@ -38,6 +38,29 @@ def test_garbled_netlist_fails(case):
         stress.flatten(subckts, "top", ["in", "out"], "xdut")
 
 
+CELL_COPY = """.subckt buf_drawn X A VDD VSS
+XN0 X A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XP0 X A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends buf_drawn
+"""
+
+
+def test_same_cell_copy_in_two_files_is_read_once(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(CELL_COPY)
+    second.write_text("* another cell file\n" + CELL_COPY)
+    subckts = stress.read_netlist([first, second])
+    assert len(subckts["buf_drawn"].instances) == 2
+
+
+def test_differing_copies_of_one_cell_fail(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(CELL_COPY)
+    second.write_text(CELL_COPY.replace("w=1.12u", "w=2.24u"))
+    with pytest.raises(stress.StressError, match="defined twice"):
+        stress.read_netlist([first, second])
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(stress.StressError):
         stress.read_netlist([tmp_path / "nothing.spice"])

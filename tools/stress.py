@@ -66,13 +66,17 @@ def logical_lines(text, origin):
 def read_netlist(paths):
     """Subcircuit definitions from SPICE files, by lower-case name."""
     subckts = {}
+    texts = {}
     for path in paths:
         path = Path(path)
         if not path.is_file():
             raise StressError(f"{path}: no such netlist")
         current = None
+        body = []
         for number, line in logical_lines(path.read_text(), path):
             words = line.lower().split()
+            if current is not None:
+                body.append(words)
             if words[0] == ".subckt":
                 if current is not None:
                     raise StressError(f"{path}:{number}: .subckt inside .subckt {current.name}")
@@ -80,12 +84,16 @@ def read_netlist(paths):
                     raise StressError(f"{path}:{number}: .subckt without a name")
                 ports = [word for word in words[2:] if "=" not in word and word != "params:"]
                 current = Subckt(words[1], ports, [])
+                body = [words]
             elif words[0] == ".ends":
                 if current is None:
                     raise StressError(f"{path}:{number}: .ends without .subckt")
-                if current.name in subckts:
-                    raise StressError(f"{path}:{number}: {current.name} defined twice")
-                subckts[current.name] = current
+                # Two cell files may carry the same copy of a kit cell, which ngspice reads once
+                if current.name in subckts and texts[current.name] != body:
+                    raise StressError(f"{path}:{number}: {current.name} defined twice, differently")
+                if current.name not in subckts:
+                    subckts[current.name] = current
+                    texts[current.name] = body
                 current = None
             elif words[0].startswith("x") and current is not None:
                 nodes = [word for word in words[1:] if "=" not in word]
