@@ -3,7 +3,6 @@ Thrim core start-up from zero current with its neighbours, VIN ramped from 0 in 
 .include spice/thrim_pass.spice
 .include spice/thrim_ladder.spice
 .include spice/thrim_trim.spice
-.include spice/thrim_ctl.spice
 .include spice/thrim_ctl_reset.spice
 .include benches/rig.spice
 * Trim logic in its reset view (the rig), since the rig holds it in reset

@@ -23,7 +23,7 @@ RESET = "RST_N"
 SUPPLIES = {"VDD": "VOUT", "VSS": "VSS"}
 TIES = {0: ("sg13g2_tielo", "L_LO"), 1: ("sg13g2_tiehi", "L_HI")}
 WIRE = "cparasitic"
-DRAWN = "_drawn"
+DRAWN = "drawn_"
 
 
 class ViewError(RuntimeError):
@@ -185,9 +185,9 @@ def read_netlist(text):
 
 def kit_name(cell_name, local):
     """The kit cell behind an instance's cell: the cell itself, or the kit cell that a local
-    copy named CELL_drawn carries with its inner-node capacitance."""
+    copy named drawn_CELL carries with its inner-node capacitance."""
     if cell_name in local:
-        return cell_name[:-len(DRAWN)] if cell_name.endswith(DRAWN) else None
+        return cell_name[len(DRAWN):] if cell_name.startswith(DRAWN) else None
     return cell_name
 
 

@@ -207,14 +207,20 @@ def kit_cell(text, cell):
     return match.group(0).splitlines()
 
 
+def drawn_name(cell):
+    """A kit cell's copy with drawn capacitance. The name must not start with the kit's prefix,
+    since sign-off takes such a name for a kit cell and looks for it in the kit."""
+    return f"drawn_{cell}"
+
+
 def drawn_cells(kit_text, inner):
-    """The kit's cells with the drawn capacitance of their inner nodes, under the name CELL_drawn."""
+    """The kit's cells with the drawn capacitance of their inner nodes, under the name drawn_CELL."""
     lines = []
     for cell, capacitance in sorted(inner.items()):
         header, *devices, _ = kit_cell(kit_text, cell)
-        lines += ["", " ".join([".subckt", f"{cell}_drawn", *header.split()[2:]]), *devices]
+        lines += ["", " ".join([".subckt", drawn_name(cell), *header.split()[2:]]), *devices]
         lines += [f"xc{node} {node} VSS cparasitic c={farads * 1e15:.4g}f" for node, farads in sorted(capacitance.items())]
-        lines += [f".ends {cell}_drawn"]
+        lines += [f".ends {drawn_name(cell)}"]
     return lines
 
 
@@ -230,7 +236,7 @@ def write(instances, loads, cells, sources, output):
         "",
         f".subckt thrim_ctl {' '.join(PORTS)}",
     ]
-    lines += [f"{name} {' '.join(nodes)} {cell}_drawn" for name, nodes, cell in instances]
+    lines += [f"{name} {' '.join(nodes)} {drawn_name(cell)}" for name, nodes, cell in instances]
     wires = [f"xw{net}" for net in sorted(loads)]
     if set(wires) & {name for name, _, _ in instances}:
         raise NetlistError("a wire load and a cell map to one SPICE name")

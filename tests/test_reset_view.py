@@ -71,26 +71,26 @@ def test_undriven_select_fails(cells):
         reset_view.reset_view(text, cells)
 
 
-DRAWN_XOR = """.subckt sg13g2_xor2_1_drawn X A B VDD VSS
+DRAWN_XOR = """.subckt drawn_sg13g2_xor2_1 X A B VDD VSS
 XN0 net1 A VSS VSS sg13_lv_nmos w=550.00n l=130.00n
 xcnet1 net1 VSS cparasitic c=0.5f
-.ends sg13g2_xor2_1_drawn
+.ends drawn_sg13g2_xor2_1
 """
 
 
 def test_drawn_cells_are_carried(cells):
-    text = DRAWN_XOR + small_case().replace("VOUT VSS sg13g2_xor2_1", "VOUT VSS sg13g2_xor2_1_drawn")
+    text = DRAWN_XOR + small_case().replace("VOUT VSS sg13g2_xor2_1", "VOUT VSS drawn_sg13g2_xor2_1")
     definitions, lines, kept, _ = reset_view.reset_view(text, cells)
     assert "xgray" in kept
-    assert "xgray g0n t1 t0 VOUT VSS sg13g2_xor2_1_drawn" in lines
-    assert definitions[0] == ".subckt sg13g2_xor2_1_drawn X A B VDD VSS"
+    assert "xgray g0n t1 t0 VOUT VSS drawn_sg13g2_xor2_1" in lines
+    assert definitions[0] == ".subckt drawn_sg13g2_xor2_1 X A B VDD VSS"
     assert "xcnet1 net1 VSS cparasitic c=0.5f" in definitions
-    assert ".ends sg13g2_xor2_1_drawn" in definitions
+    assert ".ends drawn_sg13g2_xor2_1" in definitions
 
 
 def test_drawn_cell_with_other_pins_fails(cells):
     text = DRAWN_XOR.replace("X A B VDD VSS", "X B A VDD VSS") + small_case().replace(
-        "VOUT VSS sg13g2_xor2_1", "VOUT VSS sg13g2_xor2_1_drawn")
+        "VOUT VSS sg13g2_xor2_1", "VOUT VSS drawn_sg13g2_xor2_1")
     with pytest.raises(reset_view.ViewError, match="has pins"):
         reset_view.reset_view(text, cells)
 

@@ -34,7 +34,7 @@ A plain transient from all nodes at 0 V (`uic`) stops at its first point wheneve
 
 The generated netlist now carries the capacitance that the kit's cells have on silicon:
 
-- The kit's cells with their drawn inner-node capacitance. flow/cell_capacitance.py runs Magic on the kit's GDS for each cell type that the logic uses, matches every inner node of the kit's SPICE to the layout's node by the transistors on it and their neighbours, and lumps all capacitance of that node (to the supplies and to other nets) to VSS. flow/spice_netlist.py writes each cell as a copy of the kit's subcircuit named CELL_drawn, with one cparasitic per inner node. The values run from 0.005 fF (net8 of sg13g2_dfrbpq_1, a stacked-device node) to 4.4 fF (net4 of the same cell), and most stacked-device nodes get less than 0.06 fF.
+- The kit's cells with their drawn inner-node capacitance. flow/cell_capacitance.py runs Magic on the kit's GDS for each cell type that the logic uses, matches every inner node of the kit's SPICE to the layout's node by the transistors on it and their neighbours, and lumps all capacitance of that node (to the supplies and to other nets) to VSS. flow/spice_netlist.py writes each cell as a copy of the kit's subcircuit named drawn_CELL, with one cparasitic per inner node (a name that starts with the kit's prefix would be taken by sign-off for a kit cell and looked up in the kit). The values run from 0.005 fF (net8 of sg13g2_dfrbpq_1, a stacked-device node) to 4.4 fF (net4 of the same cell), and most stacked-device nodes get less than 0.06 fF.
 - The routed wire loads. Each net's total capacitance in the flow's 6_final.spef, coupling included, is lumped to VSS as a cparasitic (0.4 to 9 fF a net, 415 fF in all). These did not cure the stop but belong on the schematic.
 
 The generator fails on a missing or unreadable SPEF, a net that the SPEF and the netlist do not share, and an inner node that it cannot match to the layout.
