@@ -41,7 +41,7 @@ The generator fails on a missing or unreadable SPEF, a net that the SPEF and the
 
 ## Runs with the fix
 
-Every run below is `signoff sim signoff/thrim.toml BENCH --corner C -j 1` with the netlist of revision 65c9662 (later commits leave the netlist as it is), single runs on a machine shared with other simulations, with CPU times as user times from `time`. The ready run hit the bench's old time-out of 5 minutes and was finished by running ngspice by hand on the deck that signoff had written. The run bench at tt and slow_cold ran under a second bench name that pointed at benches/run.sp, so that three corners could run at once. The column Before gives what the same deck did on the netlist without the fix.
+Every run below is `signoff sim signoff/thrim.toml BENCH --corner C -j 1` with the netlist of revision 65c9662 (later commits leave the netlist as it is), single runs on a machine shared with other simulations, with CPU times as user times from `time`. The ready run hit the bench's old time-out of 5 minutes and was finished by a plain `ngspice -b` run of the deck that signoff had written. The run bench at tt and slow_cold ran under a second bench name that pointed at benches/run.sp, so that three corners could run at once. The column Before gives what the same deck did on the netlist without the fix.
 
 | Bench | Corner | Before | With the fix | CPU time |
 |---|---|---|---|---|
