@@ -27,7 +27,7 @@ def test_deck_takes_the_corner_and_the_bench(tmp_path):
     assert lines[-5:-2] == [".param vdd=1.8", ".param vlogic=1.2", ".param vref=0.6"]
     assert "optran" in (tmp_path / "spice" / ".spiceinit").read_text()
     stdcells = (tmp_path / "stdcells.spice").read_text().lower()
-    assert ".subckt sg13g2_buf_1 " in stdcells and ".subckt sg13g2_einvn_2 " not in stdcells
+    assert ".subckt sg13g2_tielo " in stdcells and ".subckt sg13g2_einvn_2 " not in stdcells
 
 
 def test_missing_deck_fails(tmp_path):
