@@ -67,13 +67,14 @@ The stop at a clock edge has no short bench. A deck that took the same power-up 
 
 The drawn capacitance cures the stops in the power-up, but the stop at a clock edge has not been explained. It always falls on the same edge of the run bench, the one at which trim_sync first loads TRIM after reset and the stepper's gates switch together, and it always has the same signature: the last accepted point lies exactly on the breakpoint where the clock starts to rise, ngspice then cuts the step to 2.5e-20 s with "cause unrecorded", and in the failed Newton steps the rppd resistors on VOUT and VIN (ladder, lockout divider, the pass cell's rsd) report voltages beyond their vmax. The node voltages at that last point are ordinary: VOUT at 1.1985 V, the gate at 2.38 V, and the dynamic nodes inside the flip-flops between -0.14 and 1.31 V, as after every falling clock edge.
 
-Four runs of the run bench's deck at tt, each a plain `ngspice -b` of the deck that signoff had written, or `signoff sim` where named, reproduce it.
+Runs of the run bench's deck at tt, each a plain `ngspice -b` of the deck that signoff had written, or `signoff sim` where named, reproduce it or a relative of it.
 
 | Deck at tt | Trim logic netlist | Result |
 |---|---|---|
 | 10 MHz, `set xtrtol=7` (XSPICE keeps ngspice's default trtol), power-up and 10 periods | without and with the routed wire loads, and with the drawn capacitance | stopped at 36.7 us in all three, 306 to 378 s |
 | 10 MHz, no XSPICE checker in the logic load (so trtol 7 as well) | without either | stopped at 13.1 us in the power-up, trouble at vref, 105 s |
 | 5 MHz clock, trtol 1 (`signoff sim ... run --corner tt`) | without either, and with both | stopped at 37.2 us, the same edge, 490 and 497 s |
+| 5 MHz clock, trtol 1, no XSPICE checker in the logic load | with both | passed 37.2 us, stopped at 38.4 us on a later clock edge with trouble at vref |
 | 10 MHz, trtol 1, the bench as committed | with both | completed, 1.184% (table above) |
 
-The 5 MHz deck completed at slow_cold (0.690%, 1694 s) and at fast_hot_1v8 (0.728%, 1527 s). So the run bench stays at 10 MHz with XSPICE's trtol of 1, where all four corners completed, and any change to its clock, its step control or the logic's netlist must be run again at the four corners. A 5 MHz clock would have cut the bench's CPU time by about a quarter (note on CI time). The cause is open and stands in signoff/pending.
+So the stops are not tied to one edge or to the XSPICE devices, and the node that ngspice names there (vref, the reference input behind its 10 kohm) says as little as the XOR node did in the power-up. The 5 MHz deck completed at slow_cold (0.690%, 1694 s) and at fast_hot_1v8 (0.728%, 1527 s). So the run bench stays at 10 MHz with XSPICE's trtol of 1, where all four corners completed, and any change to its clock, its step control or the logic's netlist must be run again at the four corners. A 5 MHz clock would have cut the bench's CPU time by about a quarter (note on CI time). The cause is open and stands in signoff/pending.
