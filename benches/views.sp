@@ -50,8 +50,9 @@ bwrong wrong 0 v=v(window)*min(1, abs(u(v(ga4)-half)-u(v(gc4)-half)) + abs(u(v(g
 .control
 save v(diff) v(wrong) v(window)
 * Only the shifters' rails need a power-up, and the routed logic makes the sign-off's 60 us one
-* cost four minutes
-optran 0 0 0 10n 4u 1u
+* cost four minutes. Its steps are 1 ns: with the cells' drawn inner-node capacitance, 10 ns steps
+* failed at the first time point of the power-up (cause not found, note on the logic-node stops).
+optran 0 0 0 1n 4u 1u
 tran 2n 3.2u
 meas tran select_diff_v max v(diff) from=0 to=3.2u
 meas tran wrong_s integ v(wrong) from=0 to=3.2u

@@ -56,10 +56,18 @@ def execute(command, log, timeout, env=None):
     return log.read_text(errors="replace")
 
 
+# Variables by which a calling make hands its job slots down
+PARENT_MAKE = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
 def orfs(flow_home, target, log, timeout):
+    # The flow's own make runs its steps one after another. Under a parallel make (make check)
+    # it would inherit the job slots, and its top level then started the floorplan before the
+    # synthesis had written what the floorplan reads.
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
                f"THRIM_ROOT={ROOT}", f"NUM_CORES={THREADS}", target]
-    return execute(command, log, timeout)
+    env = {name: value for name, value in os.environ.items() if name not in PARENT_MAKE}
+    return execute(command, log, timeout, env)
 
 
 def liberty(flow_home, corner):
