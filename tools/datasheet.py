@@ -42,6 +42,7 @@ BASIS = {
     "logic": "RTL in Icarus",
     "flow": "routed logic (OpenROAD)",
     "ladder": "schematic",
+    "views": "schematic against RTL",
 }
 EXTRACTED = "extracted core, schematic elsewhere"
 

@@ -4,7 +4,7 @@ Every bench but the run bench holds thrim_ctl in reset with its clock stopped (R
 
 ## The view
 
-flow/reset_view.py (`make reset-view`) reads spice/thrim_ctl.spice and writes spice/thrim_ctl_reset.spice, with exactly the ports of thrim_ctl. It walks back from G4..G0 through combinational cells and keeps every cell it meets. A flip-flop output it meets becomes a kit tie cell at the flop's reset level. That level comes from the kit's Liberty file (the ff or latch group's clear, and whether the pin's function is IQ or IQN). The script stops on a flop without a plain active-low clear, on a flop whose reset pin does not trace back to RST_N, on RST_N or CLK reaching G through logic, and on a net without a driver. A reset pin counts as held by RST_N when it is RST_N through buffers, or the output of a flop with a held reset and reset level 0, which covers the internal reset synchroniser. Wire loads (cparasitic) on kept nets are kept, so the view follows the routed netlist once it carries extracted wire capacitance. CLK and RST_N stay ports with nothing inside on them.
+flow/reset_view.py (`make reset-view`) reads spice/thrim_ctl.spice and writes spice/thrim_ctl_reset.spice, with exactly the ports of thrim_ctl. It walks back from G4..G0 through combinational cells and keeps every cell it meets. A flip-flop output it meets becomes a kit tie cell at the flop's reset level. That level comes from the kit's Liberty file (the ff or latch group's clear, and whether the pin's function is IQ or IQN). The script stops on a flop without a plain active-low clear, on a flop whose reset pin does not trace back to RST_N, on RST_N or CLK reaching G through logic, and on a net without a driver. A reset pin counts as held by RST_N when it is RST_N through buffers, or the output of a flop with a held reset and reset level 0, which covers the internal reset synchroniser. Wire loads (cparasitic) on kept nets are kept, so the view follows the routed netlist once it carries extracted wire capacitance. The routed netlist now also carries copies of the kit's cells with their drawn inner-node capacitance (drawn_CELL), and the view copies the ones that its kept cells use. CLK and RST_N stay ports with nothing inside on them.
 
 For the present netlist the view holds 20 cells and 6 ties:
 
@@ -38,7 +38,7 @@ The psrr, loop and noise benches rely on operating points, the loop bench runs t
 
 benches/views.sp steps TRIM through all 32 codes, one every 100 ns, from drivers of 1 kohm with 1 ns edges, with RST_N and CLK held low. The routed netlist and the reset view each drive their own thrim_trim, and the RTL runs in the same transient through d_cosim (image build/cosim/thrim_ctl.vvp, built by `make cosim` from rtl/thrim_ctl.sv with a timescale file first). In the last 30 ns of every code it measures the largest difference between corresponding select lines of the two transistor views (row reset_view_select, at most 0.1 V) and counts the codes where a routed select line, at half VOUT, differs from the RTL's (row reset_view_rtl, 0). Both rows run at tt only.
 
-The bench sets its own short power-up (4 us), since only the shifters' rails need one, and `.option xtrtol=7`, since ngspice otherwise drops trtol to 1 for the whole circuit as soon as XSPICE devices are present.
+The bench sets its own short power-up (4 us), since only the shifters' rails need one, and `.option xtrtol=7`, since ngspice otherwise drops trtol to 1 for the whole circuit as soon as XSPICE devices are present. Its power-up takes steps of 1 ns. Once the routed netlist carried its cells' drawn inner-node capacitance (note on the logic-node stops), 10 ns steps failed at the first time point of the power-up, and so did a 2 us ramp, the configuration's 60 us power-up, no ramp, and Newton with gmin and source stepping first; 1 ns steps passed (plain `ngspice -b` runs of the deck at tt). With them the whole deck gave 0.86 uV between the two transistor views and no code that differs from the RTL, in one plain run of the deck that the sign-off had written at tt.
 
 In `signoff sim signoff/thrim.toml views --corner tt -j 1` (core not involved, logic and shifters on the schematic) the two transistor views differed by at most 0.63 uV on any select line in any window, and the routed netlist matched the RTL at all 32 codes. The run took 485 CPU seconds, most of it the routed netlist in 1600 time points of at most 2 ns.
 
