@@ -40,6 +40,42 @@ Devices are sized from the gm/ID tables in design/gmid/, which `make gmid` write
 The table below holds every row of the specification and the project's own rows with its worst figure, where it was found (bench, corner and load), what it was simulated on and whether it is met. tools/datasheet.py writes it, here and in the datasheet, from the values of the sign-off run named under it. Rows that miss and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints.
 
 <!-- rows: written by tools/datasheet.py -->
+| Row | Limit | Figure | Where | From | Status |
+|---|---|---|---|---|---|
+| vout_trimmed: VOUT error from 1.200 V after trim, worst over VIN 1.8 to 3.6 V, -40 to 105 C and 0.1 to 10 mA (transistors) | at most 1.5 % | 0.4697 % | trim bench, fast_hot, VREF 0.582 V, mismatch sample 2 | extracted core, schematic elsewhere | met |
+| psrr_dc: PSRR at DC, at 0.1 and 10 mA (extracted) | at least 50 dB | 54.46 dB | psrr bench, fast_hot, load 0.1 mA | extracted core, schematic elsewhere | met |
+| psrr_100k: PSRR at 100 kHz, at 0.1 and 10 mA (extracted) | at least 20 dB | 28.35 dB | psrr bench, fast_hot, load 0.1 mA | extracted core, schematic elsewhere | met |
+| psrr_1m: PSRR at 1 MHz, at 0.1 and 10 mA (stretch) | at least 30 dB | 10.97 dB | psrr bench, slow_cold, load 0.1 mA | extracted core, schematic elsewhere | missed (stretch) |
+| undershoot: VOUT undershoot for a 0.1 to 10 mA load step with 1 us edges (extracted) | at most 150 mV | 123 mV | load_step bench, fast_hot_1v8 | extracted core, schematic elsewhere | met |
+| overshoot: VOUT overshoot for a 10 to 0.1 mA load step with 1 us edges (extracted) | at most 150 mV | 53.79 mV | load_step bench, fast_hot_1v8 | extracted core, schematic elsewhere | met |
+| line_1v8: VOUT at VIN 1.8 V and 10 mA against VOUT at 3.3 V (transistors) | at most 0.5 % | 0.003769 % | line bench, slow_cold | extracted core, schematic elsewhere | met |
+| phase_margin: Loop phase margin at 0.1 and 10 mA (transistors) | at least 45 deg | 51.98 deg | loop bench, slow_cold, load 10 mA | extracted core, schematic elsewhere | met |
+| phase_margin_mid: Loop phase margin at 1 mA, between the two specified loads (transistors) | at least 45 deg | 46.82 deg | loop bench, slow_cold, load 1 mA | extracted core, schematic elsewhere | met |
+| startup_settle: Time from the start of a 10 us VIN ramp until VOUT stays within 1% (transistors) | at most 50 us | 31.41 us | startup bench, slow_cold | extracted core, schematic elsewhere | met |
+| startup_peak: Highest VOUT during and after the 10 us VIN ramp (transistors) | at most 1.32 V | 1.201 V | startup bench, fast_hot | extracted core, schematic elsewhere | met |
+| bias_startup: Time from the start of a 10 us VIN ramp until the beta-multiplier current stays within 2% (transistors) | at most 20 us | 10.71 us | bias_start bench, slow_cold | extracted core, schematic elsewhere | met |
+| iq: Quiescent current with divider and adaptive bias, at 3.3 V and 0.1 mA (transistors) | at most 50 uA | 20.46 uA | iq bench, tt | extracted core, schematic elsewhere | met |
+| noise: Output noise from 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 100 uV | 110.8 uV | noise bench, fast_hot_1v8 | extracted core, schematic elsewhere | missed (stretch) |
+| regulate_typical: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code, typical (transistors) | at most 1.5 % | 1.184 % | run bench, tt | extracted core, schematic elsewhere | met |
+| regulate: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code (transistors) | at most 1.5 % | 1.316 % | run bench, fast_hot | extracted core, schematic elsewhere | met |
+| logic_supplied: Cycles in which the logic block powered from VOUT computed a wrong value (transistors) | at most 0 | 0 | run bench, tt | extracted core, schematic elsewhere | met |
+| model_agreement: Trimmed VOUT of the Python model against the transistors at the same corner (model) | at most 3 mV | 0.0292 mV | model bench, slow_cold | model against transistors | met |
+| logic_bench: Failures of the self-checking bench of the trim logic against its model | at most 0 | 0 | logic bench, tt | RTL in Icarus | met |
+| logic_reset: Outputs of the trim logic that are unknown after reset | at most 0 | 0 | logic bench, tt | RTL in Icarus | met |
+| flow_setup: Worst setup slack of the routed trim logic at the slow and fast corners | at least 0 ns | 11.13 ns | flow bench, tt | routed logic (OpenROAD) | met |
+| flow_hold: Worst hold slack of the routed trim logic at the slow and fast corners | at least 0 ns | 0.092 ns | flow bench, tt | routed logic (OpenROAD) | met |
+| flow_violations: Detailed-routing violations of the trim logic | at most 0 | 0 | flow bench, tt | routed logic (OpenROAD) | met |
+| ready_release: VIN at which the ready detector releases the loop on a slow ramp (transistors) | at most 1.75 V | 1.506 V | ready bench, slow_cold | extracted core, schematic elsewhere | met |
+| ready_hold: VIN at which the ready detector holds the loop again on a falling ramp, less the VIN at which VOUT has fallen 1% below 1.200 V (transistors) | at least 0 V | 0.002745 V | ready bench, fast_hot | extracted core, schematic elsewhere | met |
+| ready_hysteresis: Release VIN less hold VIN of the ready detector on a slow ramp up and down (transistors) | at least 0.02 V | 0.05657 V | ready bench, slow_cold | extracted core, schematic elsewhere | met |
+| release_select: Largest excursion of the select word from the trimmed code t = -1 while the trim logic leaves reset and hands over to its stepper, up to the first trim change; 0.3 V keeps every line clear of the level shifters' threshold near VOUT/2 (transistors) | at most 0.3 V | 0.0001947 V | run bench, fast_hot | extracted core, schematic elsewhere | met |
+| ladder_step: Largest deviation of a VOUT step between neighbouring codes from 0.39% of 1.2 V, in percent of the step, from the ladder's tap fraction at each of the 32 codes with the select lines at the clamped rail (transistors) | at most 10 % | 0.3577 % | ladder bench, slow_cold | schematic | met |
+| reset_view_select: Largest difference between a select line of the routed trim logic and of its reset view, each loading its own level shifters, in the last 30 ns of each of the 32 TRIM codes in reset; 0.1 V is a twelfth of the logic swing (transistors) | at most 0.1 V | 8.645e-07 V | views bench, tt | schematic against RTL | met |
+| reset_view_rtl: TRIM codes out of 32 at which a select line of the routed trim logic in reset, at half VOUT, differs from the RTL's in Icarus through d_cosim (transistors against RTL) | at most 0 | 0 | views bench, tt | schematic against RTL | met |
+| powerup_vout: Deviation of VOUT from 1.200 V at 1 mA and t = 0 after the configuration's power-up, with the routed trim logic in reset (transistors) | at most 1 % | 0.006583 % | powerup bench, slow_cold | extracted core, schematic elsewhere | met |
+| powerup_select: Highest select line after the power-up with TRIM at t = 0 (select word 00000) and the trim logic in reset; 0.3 V keeps every line clear of the level shifters' threshold near VOUT/2 (transistors) | at most 0.3 V | 0 V | powerup bench, slow_cold | extracted core, schematic elsewhere | met |
+
+Values from the signoff run inside .ci/run on a clean clone of revision 2d0ea17, with the drawn core's extracted netlist and the other cells on the schematic with estimated wire loads; the trim logic is its reset view in every bench but the run, views and powerup benches, which simulate its routed netlist. The model and logic rows are as their benches print them.
 <!-- end of rows -->
 
 ## Ports
@@ -89,7 +125,18 @@ python3 tools/plots.py                        # outside CI: the datasheet's curv
 python3 tools/datasheet.py --source '...'     # the datasheet's rows from the last signoff run
 ```
 
-`make check` rebuilds the generated netlist and the core's layout, compares the netlist with the committed one, runs the tests in tests/, runs the own rule check on the drawn core (`make rules`) and the own stress check (`make stress`), runs `signoff run` on signoff/thrim_core.toml and on signoff/thrim.toml, and prints signoff/pending. On 8 cores a whole .ci/run on a clean clone with an empty HOME took 95 minutes for revision d57be25, the first with the trim logic wired in: 67 minutes of it were the regulator's benches, whose every Newton iteration now costs about five times as much (design review F12), and 17 minutes the planted faults. That run ended SIGNOFF FAIL: the rows and the Cc fault whose runs ngspice stopped, now in signoff/pending, and the Gray-order fault of the ladder, whose run bench stopped as well and which is now caught by the ladder bench's own row ladder_step instead.
+`make run` builds the drawn core's layout and runs the run bench at tt, with the routed trim logic on the transistors: the regulator starts up on a 10 us VIN ramp, then powers the clocked logic load at 10 mA while the trim logic leaves reset at t = -1, walks to t = +1 and back to t = 0. It takes about 31 minutes on one core (the run bench at tt in the clean-clone run of revision 2d0ea17) and ends with the bench's figures and the rows that they feed:
+
+```
+run tt: error_pct=1.18..., release_select_v=0.0001..., logic_errors=0
+row regulate_typical, met on the schematic: 1.18... % (at most 1.5) at tt
+row regulate, met on the schematic: 1.18... % (at most 1.5) at tt
+row logic_supplied, met on the schematic: 0 (at most 0) at tt
+row release_select, met on the schematic: 0.0001... V (at most 0.3) at tt
+Not a sign-off. ...
+```
+
+`make check`, which .ci/run calls, rebuilds the generated netlists and the core's layout, compares the generated netlists with the committed ones, and then runs the tests in tests/, the own rule check on the drawn core (`make rules`), the own stress check (`make stress`), `signoff run` on signoff/thrim_core.toml and `signoff run` on signoff/thrim.toml side by side, and prints signoff/pending. A whole .ci/run on a clean clone with an empty HOME took 59 minutes on 8 cores, against the 30 that the specification aims at. The note on CI time gives the time of every bench at every corner and what was tried to shorten it.
 
 ## Own rule check
 

@@ -27,7 +27,7 @@ Thrim is a capacitor-less low-dropout regulator, a hard macro on IHP SG13G2. It 
 | CLK | input | 0 or 1.2 V | Trim clock, 1 MHz nominal, timed at 50 MHz |
 | RST_N | input | 0 or 1.2 V | Reset of the trim logic, active low |
 
-Note that the disabled pass device holds VIN on its gate while VOUT is at 0 V, which puts up to 3.6 V across its gate oxide towards the drain. Every other sg13_hv gate sees at most 3.16 V at VIN = 3.6 V (own stress check, `make stress`, fast and hot, schematic with the trim logic in).
+Note that the disabled pass device holds VIN on its gate while VOUT is at 0 V, which puts up to 3.6 V across its gate oxide towards the drain. Every other sg13_hv gate sees at most 3.16 V at VIN = 3.6 V (own stress check, `make stress`, fast and hot, schematic with the trim logic's reset view).
 
 ## Trim procedure
 
@@ -40,38 +40,42 @@ As an example, the model bench at tt with VREF at 0.618 V (`signoff sim signoff/
 The table is written by tools/datasheet.py from the values of the sign-off run that it names. The regulator's benches ran with the drawn core's extracted netlist and the other cells on the schematic with estimated wire loads, the model row compares the Python model with those transistors, and the logic and flow rows come from Icarus Verilog and the routed trim logic.
 
 <!-- rows: written by tools/datasheet.py -->
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| vout_trimmed: VOUT error from 1.200 V after trim, worst over VIN 1.8 to 3.6 V, -40 to 105 C and 0.1 to 10 mA (transistors) | at most 1.5 % | 0.3402 % | slow_cold vref=0.6 sample 7 | met |
-| psrr_dc: PSRR at DC, at 0.1 and 10 mA (extracted) | at least 50 dB | 54.5 dB | fast_hot iload=0.0001 | met |
-| psrr_100k: PSRR at 100 kHz, at 0.1 and 10 mA (extracted) | at least 20 dB | 28.37 dB | fast_hot iload=0.0001 | met |
-| psrr_1m: PSRR at 1 MHz, at 0.1 and 10 mA (stretch) | at least 30 dB | 10.98 dB | slow_cold iload=0.0001 | missed (stretch) |
-| undershoot: VOUT undershoot for a 0.1 to 10 mA load step with 1 us edges (extracted) | at most 150 mV | 122.6 mV | fast_hot_1v8 | met |
-| overshoot: VOUT overshoot for a 10 to 0.1 mA load step with 1 us edges (extracted) | at most 150 mV | 53.66 mV | fast_hot_1v8 | met |
-| line_1v8: VOUT at VIN 1.8 V and 10 mA against VOUT at 3.3 V (transistors) | at most 0.5 % |  |  | not measured |
-| phase_margin: Loop phase margin at 0.1 and 10 mA (transistors) | at least 45 deg | 51.99 deg | slow_cold iload=0.01 | met |
-| phase_margin_mid: Loop phase margin at 1 mA, between the two specified loads (transistors) | at least 45 deg |  |  | not measured |
-| startup_settle: Time from the start of a 10 us VIN ramp until VOUT stays within 1% (transistors) | at most 50 us | 31.41 us | slow_cold | met |
-| startup_peak: Highest VOUT during and after the 10 us VIN ramp (transistors) | at most 1.32 V | 1.201 V | fast_hot | met |
-| bias_startup: Time from the start of a 10 us VIN ramp until the beta-multiplier current stays within 2% (transistors) | at most 20 us | 10.71 us | slow_cold | met |
-| iq: Quiescent current with divider and adaptive bias, at 3.3 V and 0.1 mA (transistors) | at most 50 uA | 20.48 uA | tt | met |
-| noise: Output noise from 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 100 uV |  |  | not measured |
-| regulate_typical: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code, typical (transistors) | at most 1.5 % | 1.181 % | tt | met |
-| regulate: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code (transistors) | at most 1.5 % |  |  | not measured |
-| logic_supplied: Cycles in which the logic block powered from VOUT computed a wrong value (transistors) | at most 0 |  |  | not measured |
-| model_agreement: Trimmed VOUT of the Python model against the transistors at the same corner (model) | at most 3 mV | 0.0292 mV | slow_cold | met |
-| logic_bench: Failures of the self-checking bench of the trim logic against its model | at most 0 | 0 | tt | met |
-| logic_reset: Outputs of the trim logic that are unknown after reset | at most 0 | 0 | tt | met |
-| flow_setup: Worst setup slack of the routed trim logic at the slow and fast corners | at least 0 ns | 11.13 ns | tt | met |
-| flow_hold: Worst hold slack of the routed trim logic at the slow and fast corners | at least 0 ns | 0.092 ns | tt | met |
-| flow_violations: Detailed-routing violations of the trim logic | at most 0 | 0 | tt | met |
-| ready_release: VIN at which the ready detector releases the loop on a slow ramp (transistors) | at most 1.75 V |  |  | not measured |
-| ready_hold: VIN at which the ready detector holds the loop again on a falling ramp, less the VIN at which VOUT has fallen 1% below 1.200 V (transistors) | at least 0 V |  |  | not measured |
-| ready_hysteresis: Release VIN less hold VIN of the ready detector on a slow ramp up and down (transistors) | at least 0.02 V |  |  | not measured |
-| release_select: Largest excursion of the select word from the trimmed code t = -1 while the trim logic leaves reset and hands over to its stepper, up to the first trim change; 0.3 V keeps every line clear of the level shifters' threshold near VOUT/2 (transistors) | at most 0.3 V |  |  | not measured |
-| ladder_step: Largest deviation of a VOUT step between neighbouring codes from 0.39% of 1.2 V, in percent of the step, from the ladder's tap fraction at each of the 32 codes with the select lines at the clamped rail (transistors) | at most 10 % |  |  | not measured |
+| Row | Limit | Figure | Where | From | Status |
+|---|---|---|---|---|---|
+| vout_trimmed: VOUT error from 1.200 V after trim, worst over VIN 1.8 to 3.6 V, -40 to 105 C and 0.1 to 10 mA (transistors) | at most 1.5 % | 0.4697 % | trim bench, fast_hot, VREF 0.582 V, mismatch sample 2 | extracted core, schematic elsewhere | met |
+| psrr_dc: PSRR at DC, at 0.1 and 10 mA (extracted) | at least 50 dB | 54.46 dB | psrr bench, fast_hot, load 0.1 mA | extracted core, schematic elsewhere | met |
+| psrr_100k: PSRR at 100 kHz, at 0.1 and 10 mA (extracted) | at least 20 dB | 28.35 dB | psrr bench, fast_hot, load 0.1 mA | extracted core, schematic elsewhere | met |
+| psrr_1m: PSRR at 1 MHz, at 0.1 and 10 mA (stretch) | at least 30 dB | 10.97 dB | psrr bench, slow_cold, load 0.1 mA | extracted core, schematic elsewhere | missed (stretch) |
+| undershoot: VOUT undershoot for a 0.1 to 10 mA load step with 1 us edges (extracted) | at most 150 mV | 123 mV | load_step bench, fast_hot_1v8 | extracted core, schematic elsewhere | met |
+| overshoot: VOUT overshoot for a 10 to 0.1 mA load step with 1 us edges (extracted) | at most 150 mV | 53.79 mV | load_step bench, fast_hot_1v8 | extracted core, schematic elsewhere | met |
+| line_1v8: VOUT at VIN 1.8 V and 10 mA against VOUT at 3.3 V (transistors) | at most 0.5 % | 0.003769 % | line bench, slow_cold | extracted core, schematic elsewhere | met |
+| phase_margin: Loop phase margin at 0.1 and 10 mA (transistors) | at least 45 deg | 51.98 deg | loop bench, slow_cold, load 10 mA | extracted core, schematic elsewhere | met |
+| phase_margin_mid: Loop phase margin at 1 mA, between the two specified loads (transistors) | at least 45 deg | 46.82 deg | loop bench, slow_cold, load 1 mA | extracted core, schematic elsewhere | met |
+| startup_settle: Time from the start of a 10 us VIN ramp until VOUT stays within 1% (transistors) | at most 50 us | 31.41 us | startup bench, slow_cold | extracted core, schematic elsewhere | met |
+| startup_peak: Highest VOUT during and after the 10 us VIN ramp (transistors) | at most 1.32 V | 1.201 V | startup bench, fast_hot | extracted core, schematic elsewhere | met |
+| bias_startup: Time from the start of a 10 us VIN ramp until the beta-multiplier current stays within 2% (transistors) | at most 20 us | 10.71 us | bias_start bench, slow_cold | extracted core, schematic elsewhere | met |
+| iq: Quiescent current with divider and adaptive bias, at 3.3 V and 0.1 mA (transistors) | at most 50 uA | 20.46 uA | iq bench, tt | extracted core, schematic elsewhere | met |
+| noise: Output noise from 10 Hz to 100 kHz, estimated from .noise (stretch) | at most 100 uV | 110.8 uV | noise bench, fast_hot_1v8 | extracted core, schematic elsewhere | missed (stretch) |
+| regulate_typical: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code, typical (transistors) | at most 1.5 % | 1.184 % | run bench, tt | extracted core, schematic elsewhere | met |
+| regulate: VOUT error from 1.200 V while the clocked sg13g2 logic runs, middle code (transistors) | at most 1.5 % | 1.316 % | run bench, fast_hot | extracted core, schematic elsewhere | met |
+| logic_supplied: Cycles in which the logic block powered from VOUT computed a wrong value (transistors) | at most 0 | 0 | run bench, tt | extracted core, schematic elsewhere | met |
+| model_agreement: Trimmed VOUT of the Python model against the transistors at the same corner (model) | at most 3 mV | 0.0292 mV | model bench, slow_cold | model against transistors | met |
+| logic_bench: Failures of the self-checking bench of the trim logic against its model | at most 0 | 0 | logic bench, tt | RTL in Icarus | met |
+| logic_reset: Outputs of the trim logic that are unknown after reset | at most 0 | 0 | logic bench, tt | RTL in Icarus | met |
+| flow_setup: Worst setup slack of the routed trim logic at the slow and fast corners | at least 0 ns | 11.13 ns | flow bench, tt | routed logic (OpenROAD) | met |
+| flow_hold: Worst hold slack of the routed trim logic at the slow and fast corners | at least 0 ns | 0.092 ns | flow bench, tt | routed logic (OpenROAD) | met |
+| flow_violations: Detailed-routing violations of the trim logic | at most 0 | 0 | flow bench, tt | routed logic (OpenROAD) | met |
+| ready_release: VIN at which the ready detector releases the loop on a slow ramp (transistors) | at most 1.75 V | 1.506 V | ready bench, slow_cold | extracted core, schematic elsewhere | met |
+| ready_hold: VIN at which the ready detector holds the loop again on a falling ramp, less the VIN at which VOUT has fallen 1% below 1.200 V (transistors) | at least 0 V | 0.002745 V | ready bench, fast_hot | extracted core, schematic elsewhere | met |
+| ready_hysteresis: Release VIN less hold VIN of the ready detector on a slow ramp up and down (transistors) | at least 0.02 V | 0.05657 V | ready bench, slow_cold | extracted core, schematic elsewhere | met |
+| release_select: Largest excursion of the select word from the trimmed code t = -1 while the trim logic leaves reset and hands over to its stepper, up to the first trim change; 0.3 V keeps every line clear of the level shifters' threshold near VOUT/2 (transistors) | at most 0.3 V | 0.0001947 V | run bench, fast_hot | extracted core, schematic elsewhere | met |
+| ladder_step: Largest deviation of a VOUT step between neighbouring codes from 0.39% of 1.2 V, in percent of the step, from the ladder's tap fraction at each of the 32 codes with the select lines at the clamped rail (transistors) | at most 10 % | 0.3577 % | ladder bench, slow_cold | schematic | met |
+| reset_view_select: Largest difference between a select line of the routed trim logic and of its reset view, each loading its own level shifters, in the last 30 ns of each of the 32 TRIM codes in reset; 0.1 V is a twelfth of the logic swing (transistors) | at most 0.1 V | 8.645e-07 V | views bench, tt | schematic against RTL | met |
+| reset_view_rtl: TRIM codes out of 32 at which a select line of the routed trim logic in reset, at half VOUT, differs from the RTL's in Icarus through d_cosim (transistors against RTL) | at most 0 | 0 | views bench, tt | schematic against RTL | met |
+| powerup_vout: Deviation of VOUT from 1.200 V at 1 mA and t = 0 after the configuration's power-up, with the routed trim logic in reset (transistors) | at most 1 % | 0.006583 % | powerup bench, slow_cold | extracted core, schematic elsewhere | met |
+| powerup_select: Highest select line after the power-up with TRIM at t = 0 (select word 00000) and the trim logic in reset; 0.3 V keeps every line clear of the level shifters' threshold near VOUT/2 (transistors) | at most 0.3 V | 0 V | powerup bench, slow_cold | extracted core, schematic elsewhere | met |
 
-Values from the signoff run inside .ci/run on a clean clone of revision d57be25 (extracted core, other cells on the schematic with the trim logic wired in; model and logic rows as their benches print them). Rows that gave no value at one corner in that run, because ngspice stopped there, show as not measured, and signoff/pending gives their figures at the other corners. ladder_step came after that run: `signoff sim signoff/thrim.toml ladder` at the four corners gave 0.36% at worst, at slow_cold.
+Values from the signoff run inside .ci/run on a clean clone of revision 2d0ea17, with the drawn core's extracted netlist and the other cells on the schematic with estimated wire loads; the trim logic is its reset view in every bench but the run, views and powerup benches, which simulate its routed netlist. The model and logic rows are as their benches print them.
 <!-- end of rows -->
 
 ## Area
@@ -95,4 +99,4 @@ The first five curves were made before the trim logic was wired into the regulat
 
 ## Open items
 
-signoff/pending lists what is not met or not built, with its reason. It holds the rows whose runs ngspice stopped at one corner once the trim logic was wired in (line_1v8, phase_margin_mid and the ready rows at slow_cold, and the run bench's rows at fast_hot_1v8), with their figures at the other corners. It also holds the stretch rows psrr_1m and noise, the power-down mode, the crossing runs that ngspice could not complete, and the time that CI takes.
+signoff/pending lists what is not met or not built, with its reason. It holds the power-down mode, the stretch rows psrr_1m and noise, the crossing runs that ngspice could not complete, the time that CI takes, a 'tool:' row for the RTL through d_cosim, which cannot serve in the benches that hold the trim logic in reset (its reset view stands in), and the clock-edge stop of the run bench, whose cause is open although the bench completes at every corner.
