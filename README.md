@@ -1,6 +1,6 @@
 # Thrim
 
-Thrim is a capacitor-less low-dropout regulator, a hard macro on IHP SG13G2, that makes the 1.2 V core supply of a microcontroller from a 1.8 to 3.6 V input. Its only output capacitor is the core's own 1 nF of cap_cmim decoupling, and it powers the core's switching logic directly. After a one-point production trim at 27 C, 3.3 V and 1 mA the output is held within 1.5% of 1.200 V over -40 to 105 C, the whole input range and loads from 0.1 to 10 mA.
+Thrim is a capacitor-less low-dropout regulator, a hard macro on IHP SG13G2, that makes the 1.2 V core supply of a microcontroller from a 1.8 to 3.6 V input. Its only output capacitor is the core's own 1 nF of cap_cmim decoupling, and it powers the core's switching logic directly. After a one-point production trim at 27 C, 3.3 V and 1 mA the output is held within 1.5% of 1.200 V over -40 to 105 C, the whole input range and loads from 0.1 to 10 mA. The datasheet says which load and which logic the phase margin and regulation rows hold with.
 
 A single folded-cascode error amplifier with an sg13_hv PMOS input pair drives the gate of an sg13_hv PMOS pass device. Its tail and folding currents follow a 1/430 replica of the pass current (adaptive bias), and its 9.5 pF compensation capacitor returns VOUT into the low-impedance folding node (cascode compensation), so the loop stays stable while the output pole moves a hundredfold with load. The output is set by an rppd ladder with 32 taps, 0.39% apart, which a Gray-coded tree of sg13_hv switches passes to the amplifier.
 

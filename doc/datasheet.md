@@ -2,6 +2,8 @@
 
 Thrim is a capacitor-less low-dropout regulator, a hard macro on IHP SG13G2. It makes the 1.2 V core supply of a microcontroller from a 1.8 to 3.6 V input, with the core's own 1 nF of cap_cmim decoupling as its only output capacitor, and it powers the core's switching logic directly. After a one-point production trim at 27 C, 3.3 V and 1 mA, VOUT is held within 1.5% of 1.200 V over -40 to 105 C, the whole input range and loads from 0.1 to 10 mA.
 
+The regulation rows hold with the run bench's logic, which draws about 20 pC a clock period beside a resistive load (the block drew 1.01 mA at 50 MHz from an ideal 1.2 V supply at tt and 27 C in its bring-up run on the schematic; note 'Run bench and its logic load', first section). The charge of each clock edge comes from the 1 nF, so VOUT dips by about that charge over 1 nF, and a load step with edges faster than 1 us dips it further than the undershoot row.
+
 ## Functions
 
 | Function | Operation |
@@ -12,7 +14,7 @@ Thrim is a capacitor-less low-dropout regulator, a hard macro on IHP SG13G2. It 
 | Undervoltage lockout | Below about 1.37 V on a falling VIN the regulator is disabled as with EN low, and it restarts through its soft-start once VIN is above about 1.46 V (static thresholds at tt, set by a resistor ratio against VREF). |
 | Ready detector and soft-start | The loop is released only when replicas of the input pair and a tree switch have headroom. VOUT then rises as twice the soft-start voltage, with no overshoot. |
 | Trim input | TRIM[4:0] is the step t in two's complement, -16 to +15, and VOUT = 2 VREF (1 + 0.0039 t). |
-| Trim logic | While RST_N is low the select word is the Gray code of TRIM, with no clock needed. After RST_N rises, TRIM is synchronised to CLK and the applied code moves one step per CLK period towards it, so a trim change of any size moves VOUT by 0.39% at a time. A part trimmed to a nonzero code keeps it through the release of RST_N. |
+| Trim logic | While RST_N is low the select word is the Gray code of TRIM, with no clock needed. After RST_N rises, TRIM is synchronised to CLK and the applied code moves one step per CLK period towards it. TRIM's bits are synchronised one by one, so a word whose bits change across a rising CLK edge can first cost one step the wrong way. A trim change of any size moves VOUT by 0.39% at a time. A part trimmed to a nonzero code keeps it through the release of RST_N. |
 
 ## Ports
 
@@ -37,7 +39,7 @@ As an example, the model bench at tt with VREF at 0.618 V (`signoff sim signoff/
 
 ## Specification rows
 
-The table is written by tools/datasheet.py from the values of the sign-off run that it names. The regulator's benches ran with the drawn core's extracted netlist and the other cells on the schematic with estimated wire loads, the model row compares the Python model with those transistors, and the logic and flow rows come from Icarus Verilog and the routed trim logic.
+The table is written by tools/datasheet.py from the values of the sign-off run that it names. The regulator's benches ran with the drawn core's extracted netlist and the other cells on the schematic with estimated wire loads, the model row compares the Python model with those transistors, and the logic and flow rows come from Icarus Verilog and the routed trim logic. The phase margin rows hold with a resistive load of 1.2 V / I at a load current I, as a clocked core draws. With a constant-current load of 10 mA the margin falls below 45 degrees with slow transistors at 3.6 V and -40 C.
 
 <!-- rows: written by tools/datasheet.py -->
 | Row | Limit | Figure | Where | From | Status |
