@@ -2,36 +2,38 @@
 
 .ci/run installs what the checks use and runs `make check`. The tests, the own rule check, the own stress check and the drawn core's sign-off run beside the regulator's sign-off (`make -j 5 --output-sync=target`), since the regulator's `signoff run` is by far the longest part and uses every core for most of its time. Each part's output is printed whole when that part ends.
 
-signoff runs its jobs on a pool of workers in the order of the specification's rows, not of the configuration's benches. The trim bench (row vout_trimmed, 90 runs) therefore comes first and the run bench (rows regulate_typical, regulate, logic_supplied) only after the psrr, load_step, line, loop, startup, bias_start, iq and noise benches. Its four runs, the longest of all, start about halfway through, so they set the end of the sign-off. The planted faults run after the rows.
+signoff runs its jobs on a pool of workers in the order of the specification's rows, not of the configuration's benches. The trim bench (row vout_trimmed, 90 runs) therefore comes first and the run bench (rows regulate_typical, regulate, logic_supplied) only after the psrr, load_step, line, loop, startup, bias_start, iq and noise benches. Its four runs, the longest of all, start late (13 minutes into the last clean-clone run, a third of its time), so they set the end of the sign-off. The planted faults run after the rows.
 
 ## Last clean-clone run
 
-A whole .ci/run on a clean clone of revision 2d0ea17 with an empty HOME took 59 minutes 46 seconds on 8 cores (349 CPU minutes) and ended with SIGNOFF PASS for both configurations and 393 tests passed. The regulator's sign-off took 3125 s for its rows and 457 s for the planted faults. The table gives the CPU seconds of every bench at every corner, summed over its loads and mismatch samples, from the file times of each run's folder (`python3 tools/ci_time.py build/signoff/thrim`). Each ngspice run is single-threaded and most of the time eight ran at once, so these are close to CPU times. The run bench's four runs started about 27 minutes in and ended about 30 minutes later, so they set the floor.
+A whole .ci/run on a clean clone of revision 5f2a2e9 with an empty HOME took 39 minutes 27 seconds on 8 cores (231 CPU minutes) and ended with SIGNOFF PASS for both configurations and 393 tests passed. The regulator's sign-off took 2093 s for its rows and 268 s for the planted faults. The table gives the CPU seconds of every bench at every corner, summed over its loads and mismatch samples, from the file times of each run's folder (`python3 tools/ci_time.py build/signoff/thrim`). Each ngspice run is single-threaded and most of the time eight ran at once, so these are close to CPU times. The run bench's four runs started about 13 minutes in and ended about 19 to 22 minutes later, so they set the floor.
+
+The clean-clone run of revision 2d0ea17 took 59 minutes 46 seconds (359 CPU minutes, the run bench 1558 to 1795 s a corner). The commits between the two change only documents, the pending list and a label of the datasheet script, so every bench ran the same decks; the difference of about a third in every bench's time comes from the machine, not the design.
 
 | Group | Bench | Runs | tt s | slow_cold s | fast_hot s | fast_hot_1v8 s | other s | Slowest run | s |
 |---|---|---|---|---|---|---|---|---|---|
-| spec | run | 4 | 1724 | 1795 | 1558 | 1579 |  | slow_cold | 1795 |
-| spec | views | 1 | 508 |  |  |  |  | tt | 508 |
-| spec | powerup | 1 |  | 250 |  |  |  | slow_cold | 250 |
-| spec | ladder | 4 | 237 | 235 | 237 | 232 |  | tt | 237 |
-| spec | loop | 12 | 613 | 608 | 594 | 621 |  | fast_hot_1v8_iload_0.0001 | 229 |
-| faults | ladder_gray_order | 4 | 226 | 228 | 226 | 227 |  | run/spec/ladder/slow_cold | 228 |
-| spec | trim | 90 | 2429 | 2018 | 1703 |  |  | slow_cold_vref_0.582_sample_6 | 166 |
-| faults | cc_tenth_area | 5 | 133 | 132 | 123 | 128 | 2 | run/spec/loop/tt_iload_0.001 | 133 |
-| spec | flow | 1 | 110 |  |  |  |  | tt | 110 |
-| spec | startup | 4 | 84 | 109 | 83 | 79 |  | slow_cold | 109 |
-| spec | line | 4 | 96 | 101 | 106 | 101 |  | fast_hot | 106 |
-| spec | load_step | 4 | 104 | 104 | 102 | 103 |  | slow_cold | 104 |
-| spec | ready | 4 | 95 | 101 | 94 | 99 |  | slow_cold | 101 |
-| spec | model | 4 | 92 | 100 | 89 | 88 |  | slow_cold | 100 |
-| spec | psrr | 8 | 161 | 161 | 150 | 156 |  | slow_cold_iload_0.0001 | 82 |
-| spec | noise | 4 | 78 | 78 | 77 | 80 |  | fast_hot_1v8 | 80 |
-| spec | bias_start | 4 | 47 | 41 | 44 | 41 |  | tt | 47 |
-| spec | iq | 1 | 45 |  |  |  |  | tt | 45 |
-| faults | ctl_no_tracking | 1 | 1 |  |  |  |  | run/spec/logic/tt | 1 |
-| spec | logic | 1 | 1 |  |  |  |  | tt | 1 |
+| spec | run | 4 | 1242 | 1313 | 1151 | 1163 |  | slow_cold | 1313 |
+| spec | views | 1 | 380 |  |  |  |  | tt | 380 |
+| spec | powerup | 1 |  | 184 |  |  |  | slow_cold | 184 |
+| spec | ladder | 4 | 137 | 141 | 142 | 144 |  | fast_hot_1v8 | 144 |
+| faults | ladder_gray_order | 4 | 128 | 127 | 139 | 139 |  | run/spec/ladder/fast_hot_1v8 | 139 |
+| spec | trim | 90 | 1400 | 1323 | 1012 |  |  | slow_cold_vref_0.6_sample_6 | 111 |
+| spec | loop | 12 | 292 | 297 | 277 | 289 |  | fast_hot_1v8_iload_0.01 | 101 |
+| spec | flow | 1 | 75 |  |  |  |  | tt | 75 |
+| spec | model | 4 | 65 | 74 | 64 | 66 |  | slow_cold | 74 |
+| faults | cc_tenth_area | 5 | 69 | 67 | 73 | 74 | 1 | run/spec/loop/fast_hot_1v8_iload_0.001 | 74 |
+| spec | load_step | 4 | 71 | 69 | 66 | 67 |  | tt | 71 |
+| spec | ready | 4 | 70 | 67 | 69 | 70 |  | fast_hot_1v8 | 70 |
+| spec | line | 4 | 59 | 64 | 59 | 60 |  | slow_cold | 64 |
+| spec | noise | 4 | 56 | 58 | 60 | 60 |  | fast_hot | 60 |
+| spec | psrr | 8 | 114 | 119 | 111 | 114 |  | slow_cold_iload_0.01 | 60 |
+| spec | startup | 4 | 45 | 50 | 45 | 45 |  | slow_cold | 50 |
+| spec | iq | 1 | 31 |  |  |  |  | tt | 31 |
+| spec | bias_start | 4 | 26 | 24 | 24 | 26 |  | tt | 26 |
+| spec | logic | 1 | 0 |  |  |  |  | tt | 0 |
+| faults | ctl_no_tracking | 1 | 0 |  |  |  |  | run/spec/logic/tt | 0 |
 
-161 runs, 359.4 CPU minutes in all
+161 runs, 230.8 CPU minutes in all
 
 ## What was done to shorten it
 
