@@ -2,7 +2,7 @@
 
 Thrim is a capacitor-less low-dropout regulator, a hard macro on IHP SG13G2. It makes the 1.2 V core supply of a microcontroller from a 1.8 to 3.6 V input, with the core's own 1 nF of cap_cmim decoupling as its only output capacitor, and it powers the core's switching logic directly. After a one-point production trim at 27 C, 3.3 V and 1 mA, VOUT is held within 1.5% of 1.200 V over -40 to 105 C, the whole input range and loads from 0.1 to 10 mA.
 
-The regulation rows hold with the run bench's logic, which draws about 20 pC a clock period beside a resistive load (the block drew 1.01 mA at 50 MHz from an ideal 1.2 V supply at tt and 27 C in its bring-up run on the schematic; note 'Run bench and its logic load', first section). The charge of each clock edge comes from the 1 nF, so VOUT dips by about that charge over 1 nF, and a load step with edges faster than 1 us dips it further than the undershoot row.
+The regulation rows hold with the run bench's logic, which draws about 20 pC a clock period beside a resistive load (the block drew 1.01 mA at 50 MHz from an ideal 1.2 V supply at tt and 27 C in its bring-up run on the schematic; note 'Run bench and its logic load, first attempts', opening paragraphs). The charge of each clock edge comes from the 1 nF, so VOUT dips by about that charge over 1 nF, and a load step with edges faster than 1 us dips it further than the undershoot row.
 
 ## Functions
 
