@@ -136,7 +136,7 @@ row release_select, met on the schematic: 0.0001... V (at most 0.3) at tt
 Not a sign-off. ...
 ```
 
-`make check`, which .ci/run calls, rebuilds the generated netlists and the core's layout, compares the generated netlists with the committed ones, and then runs the tests in tests/, the own rule check on the drawn core (`make rules`), the own stress check (`make stress`), `signoff run` on signoff/thrim_core.toml and `signoff run` on signoff/thrim.toml side by side, and prints signoff/pending. A whole .ci/run on a clean clone of revision 5f2a2e9 with an empty HOME took 39 minutes on 8 cores, against the 30 that the specification aims at. The note on CI time gives the time of every bench at every corner and what was tried to shorten it.
+`make check`, which .ci/run calls, rebuilds the generated netlists and the core's layout, compares the generated netlists with the committed ones, and then runs the tests in tests/, the own rule check on the drawn core (`make rules`), the own stress check (`make stress`), `signoff run` on signoff/thrim_core.toml and `signoff run` on signoff/thrim.toml side by side, and prints signoff/pending. A whole .ci/run on a clean clone of revision 1a4d112 with an empty HOME took 41 minutes on 8 cores, against the 30 that the specification aims at. The note on CI time gives the time of every bench at every corner and what was tried to shorten it.
 
 ## Own rule check
 

@@ -2,38 +2,38 @@
 
 .ci/run installs what the checks use and runs `make check`. The tests, the own rule check, the own stress check and the drawn core's sign-off run beside the regulator's sign-off (`make -j 5 --output-sync=target`), since the regulator's `signoff run` is by far the longest part and uses every core for most of its time. Each part's output is printed whole when that part ends.
 
-signoff runs its jobs on a pool of workers in the order of the specification's rows, not of the configuration's benches. The trim bench (row vout_trimmed, 90 runs) therefore comes first and the run bench (rows regulate_typical, regulate, logic_supplied) only after the psrr, load_step, line, loop, startup, bias_start, iq and noise benches. Its four runs, the longest of all, start late (13 minutes into the last clean-clone run, a third of its time), so they set the end of the sign-off. The planted faults run after the rows.
+signoff runs its jobs on a pool of workers in the order of the specification's rows, not of the configuration's benches. The trim bench (row vout_trimmed, 90 runs) therefore comes first and the run bench (rows regulate_typical, regulate, logic_supplied) only after the psrr, load_step, line, loop, startup, bias_start, iq and noise benches. Its four runs, the longest of all, start late (12 minutes into the last clean-clone run, under a third of its time), so they set the end of the sign-off. The planted faults run after the rows.
 
 ## Last clean-clone run
 
-A whole .ci/run on a clean clone of revision 5f2a2e9 with an empty HOME took 39 minutes 27 seconds on 8 cores (231 CPU minutes) and ended with SIGNOFF PASS for both configurations and 393 tests passed. The regulator's sign-off took 2093 s for its rows and 268 s for the planted faults. The table gives the CPU seconds of every bench at every corner, summed over its loads and mismatch samples, from the file times of each run's folder (`python3 tools/ci_time.py build/signoff/thrim`). Each ngspice run is single-threaded and most of the time eight ran at once, so these are close to CPU times. The run bench's four runs started about 13 minutes in and ended about 19 to 22 minutes later, so they set the floor.
+A whole .ci/run on a clean clone of revision 1a4d112 with an empty HOME took 41 minutes 19 seconds on 8 cores (235 CPU minutes) and ended with SIGNOFF PASS for both configurations and 393 tests passed. The regulator's sign-off took 2150 s for its rows and 326 s for the planted faults. The table gives the CPU seconds of every bench at every corner, summed over its loads and mismatch samples, from the file times of each run's folder (`python3 tools/ci_time.py build/signoff/thrim`). Each ngspice run is single-threaded and most of the time eight ran at once, so these are close to CPU times. The run bench's four runs started about 12 minutes in and took 21 to 24 minutes, so they set the floor.
 
-The clean-clone run of revision 2d0ea17 took 59 minutes 46 seconds (359 CPU minutes, the run bench 1558 to 1795 s a corner). The commits between the two change only documents, the pending list and a label of the datasheet script, so every bench ran the same decks; the difference of about a third in every bench's time comes from the machine, not the design.
+The same decks took 39 minutes 27 seconds in the clean-clone run of revision 5f2a2e9 and 59 minutes 46 seconds (359 CPU minutes, the run bench 1558 to 1795 s a corner) in that of revision 2d0ea17. The commits between them change only documents, the pending list and a label of the datasheet script, so the difference in every bench's time comes from the machine, not the design.
 
 | Group | Bench | Runs | tt s | slow_cold s | fast_hot s | fast_hot_1v8 s | other s | Slowest run | s |
 |---|---|---|---|---|---|---|---|---|---|
-| spec | run | 4 | 1242 | 1313 | 1151 | 1163 |  | slow_cold | 1313 |
-| spec | views | 1 | 380 |  |  |  |  | tt | 380 |
-| spec | powerup | 1 |  | 184 |  |  |  | slow_cold | 184 |
-| spec | ladder | 4 | 137 | 141 | 142 | 144 |  | fast_hot_1v8 | 144 |
-| faults | ladder_gray_order | 4 | 128 | 127 | 139 | 139 |  | run/spec/ladder/fast_hot_1v8 | 139 |
-| spec | trim | 90 | 1400 | 1323 | 1012 |  |  | slow_cold_vref_0.6_sample_6 | 111 |
-| spec | loop | 12 | 292 | 297 | 277 | 289 |  | fast_hot_1v8_iload_0.01 | 101 |
-| spec | flow | 1 | 75 |  |  |  |  | tt | 75 |
-| spec | model | 4 | 65 | 74 | 64 | 66 |  | slow_cold | 74 |
-| faults | cc_tenth_area | 5 | 69 | 67 | 73 | 74 | 1 | run/spec/loop/fast_hot_1v8_iload_0.001 | 74 |
-| spec | load_step | 4 | 71 | 69 | 66 | 67 |  | tt | 71 |
-| spec | ready | 4 | 70 | 67 | 69 | 70 |  | fast_hot_1v8 | 70 |
-| spec | line | 4 | 59 | 64 | 59 | 60 |  | slow_cold | 64 |
-| spec | noise | 4 | 56 | 58 | 60 | 60 |  | fast_hot | 60 |
-| spec | psrr | 8 | 114 | 119 | 111 | 114 |  | slow_cold_iload_0.01 | 60 |
-| spec | startup | 4 | 45 | 50 | 45 | 45 |  | slow_cold | 50 |
-| spec | iq | 1 | 31 |  |  |  |  | tt | 31 |
-| spec | bias_start | 4 | 26 | 24 | 24 | 26 |  | tt | 26 |
+| spec | run | 4 | 1374 | 1439 | 1254 | 1274 |  | slow_cold | 1439 |
+| spec | views | 1 | 449 |  |  |  |  | tt | 449 |
+| spec | powerup | 1 |  | 219 |  |  |  | slow_cold | 219 |
+| faults | ladder_gray_order | 4 | 169 | 168 | 154 | 156 |  | run/spec/ladder/tt | 169 |
+| spec | ladder | 4 | 141 | 156 | 156 | 161 |  | fast_hot_1v8 | 161 |
+| faults | cc_tenth_area | 5 | 102 | 102 | 96 | 103 | 2 | run/spec/loop/fast_hot_1v8_iload_0.001 | 103 |
+| spec | loop | 12 | 282 | 281 | 272 | 289 |  | fast_hot_1v8_iload_0.01 | 100 |
+| spec | trim | 90 | 1336 | 1129 | 997 |  |  | slow_cold_vref_0.6_sample_6 | 97 |
+| spec | flow | 1 | 73 |  |  |  |  | tt | 73 |
+| spec | model | 4 | 67 | 72 | 62 | 67 |  | slow_cold | 72 |
+| spec | ready | 4 | 65 | 63 | 63 | 63 |  | tt | 65 |
+| spec | load_step | 4 | 54 | 57 | 52 | 54 |  | slow_cold | 57 |
+| spec | line | 4 | 47 | 52 | 51 | 52 |  | fast_hot_1v8 | 52 |
+| spec | startup | 4 | 50 | 47 | 43 | 44 |  | tt | 50 |
+| spec | noise | 4 | 45 | 46 | 44 | 47 |  | fast_hot_1v8 | 47 |
+| spec | psrr | 8 | 87 | 91 | 87 | 81 |  | slow_cold_iload_0.0001 | 46 |
+| spec | bias_start | 4 | 24 | 25 | 24 | 22 |  | slow_cold | 25 |
+| spec | iq | 1 | 24 |  |  |  |  | tt | 24 |
+| faults | ctl_no_tracking | 1 | 1 |  |  |  |  | run/spec/logic/tt | 1 |
 | spec | logic | 1 | 0 |  |  |  |  | tt | 0 |
-| faults | ctl_no_tracking | 1 | 0 |  |  |  |  | run/spec/logic/tt | 0 |
 
-161 runs, 230.8 CPU minutes in all
+161 runs, 235.1 CPU minutes in all
 
 ## What was done to shorten it
 
